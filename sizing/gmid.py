@@ -14,7 +14,7 @@ import pathlib
 import kit
 
 WIDTH_UM = 5.0
-LENGTHS_UM = (0.15, 0.5, 1.0)
+LENGTHS_UM = (0.15, 0.3, 0.5, 1.0, 2.0)
 PARAMETERS = ("id", "gm", "gds", "cgg", "vdsat", "vth")
 
 
