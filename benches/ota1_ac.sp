@@ -1,0 +1,182 @@
+ota1 loop gain in the integrating (ph2) and sampling (ph1) feedback networks
+.options num_threads=1
+
+* capacitor arrays of the first integrator
+.subckt units10 top bottom
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu9 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xu10 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+.ends units10
+
+.subckt units30 top bottom
+xg1 top bottom units10
+xg2 top bottom units10
+xg3 top bottom units10
+.ends units30
+
+.subckt units120 top bottom
+xg1 top bottom units30
+xg2 top bottom units30
+xg3 top bottom units30
+xg4 top bottom units30
+.ends units120
+
+.subckt ci1 top bottom
+xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+.ends ci1
+
+* supplies, references and static phase levels
+* bench model of the bias block: an ideal sink of 10 uA on each ibias pin
+.param ibias = 10u
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vcmsource vcmsource 0 0.7
+rcm vcmsource vcm 50
+vrefpsource vrefpsource 0 1.3
+rrefp vrefpsource vrefp 50
+vrefnsource vrefnsource 0 0.1
+rrefn vrefnsource vrefn 50
+vcmosource vcmosource 0 0.8
+rcmo vcmosource vcmo 50
+vcmi vcmi 0 0.2
+
+* ph2 network: ota1 integrating onto ci1 from cs1 and cdac1
+ibiasa ibiasa 0 {ibias}
+xamp2 gatep2 gaten2 outp2 outn2 cmc2 vbref2 ibiasa vdd 0 ota1
+xcm2 outp2 outn2 cmc2 vbref2 vcmo 0 high high 0 vdd 0 cmfb1
+xcip2 sump2 outn2 ci1
+xcin2 sumn2 outp2 ci1
+xcsp2 sump2 csbp2 units120
+xcsn2 sumn2 csbn2 units120
+xswsp2 csbp2 high vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswsn2 csbn2 high vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcdp2 sump2 dacbp2 units120
+xcdn2 sumn2 dacbn2 units120
+xswdp2 dacbp2 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xswdn2 dacbn2 high vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch junction and wire load on the summing nodes, wire on the outputs
+xwsp2 sump2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xwsn2 sumn2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xwop2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xwon2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+
+* ph1 network: ci1 alone on the summing nodes, outputs sampled by int2
+ibiasb ibiasb 0 {ibias}
+xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibiasb vdd 0 ota1
+xcm1 outp1 outn1 cmc1 vbref1 vcmo high 0 0 high vdd 0 cmfb1
+xcip1 sump1 outn1 ci1
+xcin1 sumn1 outp1 ci1
+xwsp1 sump1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xwsn1 sumn1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xwop1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xwon1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xtgnp1 outp1 high cs2bp1 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtgpp1 outp1 0 cs2bp1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtgnn1 outn1 high cs2bn1 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtgpn1 outn1 0 cs2bn1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcs2p1 cs2tp1 cs2bp1 units30
+xcs2n1 cs2tn1 cs2bn1 units30
+xsw2p1 cs2tp1 high vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2n1 cs2tn1 high vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loop break in series with the gates: voltage and current injection (Middlebrook)
+vinjp2 gatep2 sump2 dc 0 ac 1
+vinjn2 gaten2 sumn2 dc 0 ac 1 180
+iinjp2 0 gatep2 dc 0 ac 0
+iinjn2 0 gaten2 dc 0 ac 0 180
+vinjp1 gatep1 sump1 dc 0 ac 1
+vinjn1 gaten1 sumn1 dc 0 ac 1 180
+iinjp1 0 gatep1 dc 0 ac 0
+iinjn1 0 gaten1 dc 0 ac 0 180
+
+* operating-point aids: the summing nodes and cmc reach dc only through capacitors.
+* 1e12 ohm feedback sets the summing nodes to 0.2 V at dc, and a servo through 1e12 ohm
+* sets cmc so that the output common mode is 0.8 V. Neither acts above a few hertz.
+vneg vneg 0 -0.4
+rfbp2 outn2 sump2 1e12
+rgnp2 sump2 vneg 1e12
+rfbn2 outp2 sumn2 1e12
+rgnn2 sumn2 vneg 1e12
+bservo2 servo2 0 v = v(vbref2) + 100*((v(outp2) + v(outn2))/2 - 0.8)
+rservo2 servo2 cmc2 1e12
+rfbp1 outn1 sump1 1e12
+rgnp1 sump1 vneg 1e12
+rfbn1 outp1 sumn1 1e12
+rgnn1 sumn1 vneg 1e12
+bservo1 servo1 0 v = v(vbref1) + 100*((v(outp1) + v(outn1))/2 - 0.8)
+rservo1 servo1 cmc1 1e12
+
+.control
+save @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds] @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]
+op
+let tail_margin_mv = 1000*(abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]))
+print tail_margin_mv
+
+save sump2 sumn2 gatep2 gaten2 i(vinjp2) i(vinjn2) sump1 sumn1 gatep1 gaten1 i(vinjp1) i(vinjn1)
+ac dec 20 10 10g
+alter @vinjp2[acmag] = 0
+alter @vinjn2[acmag] = 0
+alter @iinjp2[acmag] = 1
+alter @iinjn2[acmag] = 1
+alter @vinjp1[acmag] = 0
+alter @vinjn1[acmag] = 0
+alter @iinjp1[acmag] = 1
+alter @iinjn1[acmag] = 1
+ac dec 20 10 10g
+
+* tv: voltage-injection ratio, ti: current-injection ratio, t: loop gain
+let tv2 = -(ac1.v(sump2) - ac1.v(sumn2))/(ac1.v(gatep2) - ac1.v(gaten2))
+let iy2 = ac2.i(vinjp2) - ac2.i(vinjn2)
+let ti2 = iy2/(2 - iy2)
+let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let tv1 = -(ac1.v(sump1) - ac1.v(sumn1))/(ac1.v(gatep1) - ac1.v(gaten1))
+let iy1 = ac2.i(vinjp1) - ac2.i(vinjn1)
+let ti1 = iy1/(2 - iy1)
+let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+
+let gain2 = db(t2)
+let phase2 = 180/pi*cph(t2)
+let gain1 = db(t1)
+let phase1 = 180/pi*cph(t1)
+let logf = log10(real(frequency))
+let points = length(logf)
+
+* first crossing of 0 dB, interpolated in log frequency
+let index = 1
+while index < points
+  if gain2[index] < 0
+    break
+  end
+  let index = index + 1
+end
+let share = gain2[index-1]/(gain2[index-1] - gain2[index])
+let unity_gain_mhz = 10^(logf[index-1] + share*(logf[index] - logf[index-1]))/1e6
+let phase_margin_deg = 180 + phase2[index-1] + share*(phase2[index] - phase2[index-1])
+
+let index = 1
+while index < points
+  if gain1[index] < 0
+    break
+  end
+  let index = index + 1
+end
+let share = gain1[index-1]/(gain1[index-1] - gain1[index])
+let phase_margin_ph1_deg = 180 + phase1[index-1] + share*(phase1[index] - phase1[index-1])
+
+* the sweep starts at 10 Hz, well below the open-loop pole near 5 kHz
+let dc_loop_gain_db = gain2[0]
+print phase_margin_deg phase_margin_ph1_deg unity_gain_mhz dc_loop_gain_db
+.endc
+.end
