@@ -37,26 +37,26 @@ cload_y y 0 20f
 save v(y) v(vdd) i(vsupply) v(code) v(input)
 tran 2n 56.5u
 let vsup = v(vdd)[0]
-let half = vsup / 2
 let t_first = 32 * 195.3125e-9
 let t_last = 288 * 195.3125e-9
-let ones = 0
+
+* y sampled mid-ph2, where the output latch holds the decision; measure/bitstream.py counts them
+let input_value = v(input)[0]
+let code_value = v(code)[0]
+echo "input_fs $&input_value" > loop.txt
+echo "trim_code $&code_value" >> loop.txt
+echo "vdd $&vsup" >> loop.txt
+echo "" > bits.txt
 let k = 32
 while k < 288
   let t_sample = k * 195.3125e-9 + 150e-9
-  meas tran bit find v(y) at=$&t_sample
-  if bit > half
-    let ones = ones + 1
-  end
+  meas tran y_sample find v(y) at=$&t_sample
+  echo "$&k $&y_sample" >> bits.txt
   let k = k + 1
 end
-let mean = (2 * ones - 256) / 256
-let ideal = v(input)[0] - v(code)[0] / 120
-let mean_error_fs = abs(mean - ideal)
+
 meas tran supply_current avg i(vsupply) from=$&t_first to=$&t_last
 let power_mw = -supply_current * vsup * 1e3
-echo "mean = $&mean"
-echo "mean_error_fs = $&mean_error_fs"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -1,6 +1,5 @@
 trim_weights: charge of each trim bit alone, both signs, on the first integrator
 .include $ROOT/benches/sources.inc
-.options reltol=1e-5
 
 * y alternates every cycle, set 10 ns after ph1 rises; the input is zero
 vy_src y_s 0 pulse(0 {vdd} 12n 0.5n 0.5n {period - 0.5n} {2*period})
@@ -37,51 +36,16 @@ xint2 x1p x1n x2p x2n vrefp vrefn vcm vcmi vcmo ph1 ph1d ph2 ph2d y yb ibias2 vd
 
 .control
 save v(x1p) v(x1n)
-tran 1n 9.1u
-let cycles = 47
-let x1 = vector(cycles)
+tran 2n 9.1u
+* x1 at the end of each ph1; measure/trim.py takes the weights
+let x1 = v(x1p) - v(x1n)
+echo "" > trim.txt
 let n = 0
-while n < cycles
+while n < 47
   let t_read = n * 195.3125e-9 + 93e-9
-  meas tran out_read find v(x1p)-v(x1n) at=$&t_read
-  let x1[n] = out_read
+  meas tran out_read find x1 at=$&t_read
+  echo "$&n $&out_read" >> trim.txt
   let n = n + 1
 end
-
-* per code: pair sum over pair difference is t - u, in full scale
-let ratio = vector(11)
-let j = 0
-while j < 11
-  let first = 2 + 4 * j
-  let sum_step = x1[first + 4] - x1[first]
-  let difference = (x1[first + 1] - x1[first]) - (x1[first + 2] - x1[first + 1])
-  let difference = difference + (x1[first + 3] - x1[first + 2]) - (x1[first + 4] - x1[first + 3])
-  let ratio[j] = sum_step / difference
-  let j = j + 1
-end
-let weight = 120 * (ratio - ratio[0])
-let nominal = vector(11)
-let nominal[1] = 1
-let nominal[2] = 2
-let nominal[3] = 4
-let nominal[4] = 8
-let nominal[5] = 16
-let nominal[6] = -1
-let nominal[7] = -2
-let nominal[8] = -4
-let nominal[9] = -8
-let nominal[10] = -16
-let trim_weight_error = vecmax(abs(weight - nominal))
-echo "weight_pos1 = $&weight[1]"
-echo "weight_pos2 = $&weight[2]"
-echo "weight_pos4 = $&weight[3]"
-echo "weight_pos8 = $&weight[4]"
-echo "weight_pos16 = $&weight[5]"
-echo "weight_neg1 = $&weight[6]"
-echo "weight_neg2 = $&weight[7]"
-echo "weight_neg4 = $&weight[8]"
-echo "weight_neg8 = $&weight[9]"
-echo "weight_neg16 = $&weight[10]"
-echo "trim_weight_error = $&trim_weight_error"
 .endc
 .end

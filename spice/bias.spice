@@ -40,9 +40,10 @@ xns vg vg vx vss sky130_fd_pr__nfet_01v8 w=4.05 l=8 ad=1.174 as=1.174 pd=8.68 ps
 xnr vx vg vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=8 ad=1.174 as=1.174 pd=8.68 ps=8.68
 
 * start-up
-* xsp draws current whenever the reference runs, so it is made long and weak. L 20 is past the
-* tables: gm/id 3.5 at L 2 gives 4.2 uA/um at ff, so 0.2 uA here, and under 2 nA at ss.
-xsp start vb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xsp draws current whenever the reference runs, so it is made long and weak. L 15 is past the
+* tables: gm/id 3.5 at L 2 gives 4.2 uA/um at ff, so 0.27 uA here, and under 3 nA at ss.
+* L 20 would be weaker, but the kit's narrow pfet bin fails its parameter check there at ss.
+xsp start vb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VGS = vb, 0.77 uA/um at L 1 and ff: about 1.5 uA, seven times xsp
 xsn start vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a few uA is enough to start the core. A stronger pull overshoots and the

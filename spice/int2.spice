@@ -11,11 +11,12 @@ xota sum_p sum_n outp outn cmc vbref ibias vdd vss ota2
 xcmfb outp outn cmc vbref vcmo p1 p1b p2 p2b vdd vss cmfb2
 
 * sampling of x1, which spans 0.5 to 1.1 V
-* transmission gate 20/40 um: 40 kohm at 0.9 V at ss, so Cs2 settles to 1e-4 in 93 ns
-xsample_pn bottom_p p1d inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsample_pp bottom_p p1db inp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsample_nn bottom_n p1d inn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsample_np bottom_n p1db inn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* transmission gate 40/80 um: 20 kohm at 0.9 V at ss, so Cs2 and the switch junctions (0.3 pF)
+* settle to 1e-6 in 93 ns; at 20/40 um x1 near 0.3 V still pulled current at the end of ph1
+xsample_pn bottom_p p1d inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsample_pp bottom_p p1db inp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xsample_nn bottom_n p1d inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsample_np bottom_n p1db inn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * Cs2 bottom plates to vcm, 2 um settles 240 fF in 1.2 ns
 xcm_p bottom_p p2d vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were built, each time from the
+specification and the plan alone, by working concrete cases through it. No
+circuit was simulated in either review. The tables below keep each finding,
+its failing case, its severity, the fix, and the test or run that covers it.
+Where that test belongs to a part that is not built yet, the row says so and
+the item stands on the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The trim search kept a bit while more than 512 of 1,024 counts were
+       ones, which truncates. A bridge offset of +21.10% FS ended at code 24
+       and left 1.10% FS.
+     - serious
+     - Keep a bit while at least 510 ones are counted for a positive sign, or
+       at most 514 for a negative one, so the search rounds.
+     - ``trim_search`` over ±25% FS and ``trim_bench`` cases at +1.025%,
+       +21.10% and -22.75% FS and at last counts of 511, 512 and 513. Not
+       built yet: they come with the trim logic and the model.
+   * - 2
+     - At ss, -40 C, 1.62 V a 10/20 um transmission gate has 8 kOhm at 0.8 V
+       and 80 kOhm at 0.9 V. With the old 0.7 V input common mode, Cs1
+       sampled about 0.17 V of a 0.3 V input.
+     - serious
+     - Bootstrapped input switches, VREFP 1.3 V on PMOS, VREFN 0.1 V and VCM
+       0.7 V on NMOS. Only switches that refresh small capacitors cross the
+       0.75 to 1.15 V band.
+     - The switch table of ``sizing/switches.py`` (recorded in the design
+       notes), ``loop_dc`` at every corner and ``loop_trim``. The crossing
+       runs at ss, -40 C are pending.
+   * - 3
+     - The PMOS input pairs could not be biased at ss, -40 C, 1.62 V with the
+       inputs at 0.45 V, and a PMOS comparator preamplifier sat below
+       threshold at 0.7 V.
+     - serious
+     - VCMI moves to 0.2 V. The comparator uses a dynamic preamplifier with an
+       NMOS pair at VCMO = 0.8 V.
+     - ``ota1_ac`` and ``ota2_ac`` print the tail's VDS minus VDSAT, held to
+       50 mV at every corner by the rows ``ota1_tail`` and ``ota2_tail``.
+       The comparator's tail is a clocked switch with no saturation margin to
+       print, so its part of this finding is covered by ``comp_offset`` with
+       30 samples at every corner.
+   * - 4
+     - The SNDR budget took 9 uV of quantisation noise where the loop gives
+       24 to 30 uV, so peak SNDR was about 82 dB, and x1 left its swing at
+       -3 dBFS.
+     - serious
+     - The budget uses the loop's own quantisation noise, FS is 1.2 V and a1
+       is 1/6. Peak SNDR comes from an amplitude sweep with clipping on.
+     - The ``sndr`` row and an ideal-loop model case near 85.9 dB. Not built
+       yet: they come with the model.
+   * - 5
+     - ota1 was budgeted at exactly the 60 dB that all 30 mismatch samples
+       must meet, and its NMOS cascodes sat at the edge of saturation with
+       the output at 0.4 V.
+     - serious
+     - ota1 is budgeted at 64 dB at ±0.6 V, and the output common mode moves
+       to 0.8 V.
+     - ``int1_gain`` with 30 samples at ss_n40C_1v62, printing each sample's
+       least gain and where it falls.
+   * - 6
+     - ota1_ac measured the integrating phase only. In the sampling phase the
+       feedback factor is about 0.9 with the Cs2 load, and a design with
+       60 degrees in PH2 can have about 43 degrees there.
+     - minor
+     - ota1_ac also breaks the loop in the PH1 network.
+     - ``ota1_ac.phase_margin_ph1_deg``, held to 60 degrees by the row
+       ``ota1_pm_ph1`` at every corner.
+   * - 7
+     - The locked configuration is of kind models, under which no DRC, LVS or
+       extraction runs, so a drawn int1 would be simulated but never checked.
+     - minor
+     - The drawn int1 gets a configuration of kind analog with its own locked
+       limits.
+     - ``signoff run signoff/int1.toml``. Not built yet: it comes with the
+       layout.

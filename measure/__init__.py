@@ -1,0 +1,1 @@
+"""Figures that the testbenches compute from what their decks write."""

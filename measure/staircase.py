@@ -1,0 +1,53 @@
+"""Least DC gain of the first integrator over its output swing.
+
+The deck steps x1 by about 0.1 V a cycle across the swing and writes, at the
+end of each ph1, `cycle x1 error` lines to staircase.txt: the differential
+output and the differential summing-node voltage. The gain of a step is the
+change of x1 over the change of the error; the offset drops out.
+"""
+
+import math
+import sys
+
+from measure import records
+
+SWING = 0.6
+
+
+def least_gain(x1, error, swing=SWING):
+    """(gain, midpoint) of the step with the least gain among those centred within +-swing."""
+    if len(x1) != len(error) or len(x1) < 2:
+        raise records.RecordError("staircase needs two or more equal-length columns")
+    least = None
+    for k in range(1, len(x1)):
+        middle = (x1[k] + x1[k - 1]) / 2
+        if abs(middle) > swing:
+            continue
+        step_error = error[k] - error[k - 1]
+        if step_error == 0:
+            raise records.RecordError(f"step {k}: the error did not move")
+        gain = abs((x1[k] - x1[k - 1]) / step_error)
+        if least is None or gain < least[0]:
+            least = (gain, middle)
+    if least is None:
+        raise records.RecordError("no step lies within the swing")
+    return least
+
+
+def main(argv):
+    folder = records.run_folder(argv)
+    table = records.read_table(folder / "staircase.txt", 3)
+    x1 = [row[1] for row in table]
+    error = [row[2] for row in table]
+    if max(x1) < SWING or min(x1) > -SWING:
+        raise records.RecordError(f"the staircase spans {min(x1):.3f} to {max(x1):.3f} V, short of +-{SWING} V")
+    gain, middle = least_gain(x1, error)
+    print(f"dc_gain_db = {20 * math.log10(gain):.4f}")
+    print(f"least_gain_at_v = {middle:.4f}")
+    print(f"swing_high_v = {max(x1):.4f}")
+    print(f"swing_low_v = {min(x1):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
