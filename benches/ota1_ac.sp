@@ -67,10 +67,10 @@ xcdn2 sumn2 dacbn2 units120
 xswdp2 dacbp2 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xswdn2 dacbn2 high vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch junction and wire load on the summing nodes, wire on the outputs
-xwsp2 sump2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xwsn2 sumn2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xwop2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xwon2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+cwsp2 sump2 0 50f
+cwsn2 sumn2 0 50f
+cwop2 outp2 0 30f
+cwon2 outn2 0 30f
 
 * ph1 network: ci1 alone on the summing nodes, outputs sampled by int2
 ibiasb ibiasb 0 {ibias}
@@ -78,14 +78,14 @@ xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibiasb vdd 0 ota1
 xcm1 outp1 outn1 cmc1 vbref1 vcmo high 0 0 high vdd 0 cmfb1
 xcip1 sump1 outn1 ci1
 xcin1 sumn1 outp1 ci1
-xwsp1 sump1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xwsn1 sumn1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xwop1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xwon1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xtgnp1 outp1 high cs2bp1 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtgpp1 outp1 0 cs2bp1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtgnn1 outn1 high cs2bn1 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtgpn1 outn1 0 cs2bn1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cwsp1 sump1 0 50f
+cwsn1 sumn1 0 50f
+cwop1 outp1 0 30f
+cwon1 outn1 0 30f
+xtgnp1 outp1 high cs2bp1 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtgpp1 outp1 0 cs2bp1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xtgnn1 outn1 high cs2bn1 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtgpn1 outn1 0 cs2bn1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xcs2p1 cs2tp1 cs2bp1 units30
 xcs2n1 cs2tn1 cs2bn1 units30
 xsw2p1 cs2tp1 high vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -61,12 +61,12 @@ xcdn2 topn2 dacbn2 units10
 xswdp2 dacbp2 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xswdn2 dacbn2 high vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch junction and wire on the summing nodes, comparator input and wire on the outputs
-xwsp2 sump2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwsn2 sumn2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cwsp2 sump2 0 19.8f
+cwsn2 sumn2 0 19.8f
 xcompp2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcompn2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwop2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwon2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cwop2 outp2 0 19.8f
+cwon2 outn2 0 19.8f
 
 * ph1 network: ci2 alone on the summing nodes, outputs hold for the comparator
 ibiasb ibiasb 0 {ibias}
@@ -74,12 +74,12 @@ xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibiasb vdd 0 ota2
 xcm1 outp1 outn1 cmc1 vbref1 vcmo high 0 0 high vdd 0 cmfb2
 xcip1 sump1 outn1 units60
 xcin1 sumn1 outp1 units60
-xwsp1 sump1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwsn1 sumn1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cwsp1 sump1 0 19.8f
+cwsn1 sumn1 0 19.8f
 xcompp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcompn1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwop1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwon1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cwop1 outp1 0 19.8f
+cwon1 outn1 0 19.8f
 
 * loop break in series with the gates: voltage and current injection (Middlebrook)
 vinjp2 gatep2 sump2 dc 0 ac 1

@@ -55,9 +55,11 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # the kit's own start-up settings, so parameters read as they do under signoff
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("errors: 0", ""):
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
     return folder
 
