@@ -29,12 +29,12 @@ xg4 top bottom units30
 .ends units120
 
 .subckt ci1 top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xg1 top bottom units120
+xg2 top bottom units120
+xg3 top bottom units120
+xg4 top bottom units120
+xg5 top bottom units120
+xg6 top bottom units120
 .ends ci1
 
 * supplies, references and static phase levels

@@ -10,10 +10,11 @@ vbridge bridge 0 0.7
 rbridge_p bridge inp 5k
 rbridge_n bridge inn 5k
 
-* codes 0, +1, +2, +4, +8, +16, -1, -2, -4, -8, -16, four cycles each after two settling cycles
-* code j starts at cycle 2 + 4j and is applied at the ph2 edge before it
+* codes 0, +1, +2, +4, +8, +16, -1, -2, -4, -8, -16, four cycles each after twelve settling cycles,
+* which the common-mode loop needs at ff to leave its start
+* code j starts at cycle 12 + 4j and is applied at the ph2 edge before it
 .param edge=99.66n
-.func start(j) {(1 + 4*j)*period + edge}
+.func start(j) {(11 + 4*j)*period + edge}
 vtrim0 trim0 0 pwl(0 0 {start(1)} 0 {start(1)+0.5n} {vdd} {start(2)} {vdd} {start(2)+0.5n} 0
 + {start(6)} 0 {start(6)+0.5n} {vdd} {start(7)} {vdd} {start(7)+0.5n} 0)
 vtrim1 trim1 0 pwl(0 0 {start(2)} 0 {start(2)+0.5n} {vdd} {start(3)} {vdd} {start(3)+0.5n} 0
@@ -36,12 +37,12 @@ xint2 x1p x1n x2p x2n vrefp vrefn vcm vcmi vcmo ph1 ph1d ph2 ph2d y yb ibias2 vd
 
 .control
 save v(x1p) v(x1n)
-tran 2n 9.1u
+tran 2n 11.1u
 * x1 at the end of each ph1; measure/trim.py takes the weights
 let x1 = v(x1p) - v(x1n)
 echo "" > trim.txt
 let n = 0
-while n < 47
+while n < 57
   let t_read = n * 195.3125e-9 + 93e-9
   meas tran out_read find x1 at=$&t_read
   echo "$&n $&out_read" >> trim.txt

@@ -151,3 +151,53 @@ Bias generator
    about 9%. The start-up bench integrates with Gear's method, because the
    trapezoidal rule rang on the supply current by about 5% and the 2% band
    never closed.
+
+Second integrator's sampling gate
+   The first ``int1_gain`` runs showed steps near x1 = ±0.3 V where the
+   summing-node error moved the wrong way. There one output of int1 sits near
+   0.95 V, where the 20/40 um gate that samples x1 onto Cs2 has about 40 kOhm at
+   ss, so Cs2 was still about 4e-4 short of settled at the end of PH1 and int1
+   was still sourcing current when the error was read. The gate is now 40/80 um
+   (20 kOhm at 0.9 V), and the steps are monotonic.
+
+Resolution of the gain staircase
+   At reltol = 1e-4 the summing-node error of ``int1_gain`` carried about 10 uV
+   of solver noise against a 16 uV step, which gave a false least gain. The
+   bench runs at reltol = 1e-5 and steps x1 by 0.1 V, which doubles the error
+   step and halves the run.
+
+Comparator trip points and the solver
+   At the default reltol of 1e-3 the decision dithered over ±4 mV around the
+   threshold and the bench reported a negative hysteresis of up to 5 mV. At
+   reltol = 1e-4 the trapezoidal rule still dithered over 1.4 mV at ss. The
+   bench runs at reltol = 1e-4 with Gear's method, which agrees with Gear at
+   reltol = 1e-6 within one 0.2 mV step of the ramp.
+
+Comparator bench time
+   A ramp over ±42 mV at 0.2 mV a clock took 845 clocks and about 45 s a run,
+   66 CPU minutes for 30 samples at three corners. The trip points lie within
+   ±12 mV at three sigma, so the ramp now spans ±21 mV (425 clocks, about 22 s a
+   run). A trip point outside the span fails the run instead of passing it.
+
+First OTA slew rate
+   ota1 slews about 10 V/us rising and 15 V/us falling per output at ss,
+   against the 20 V/us of the budget, and its worst PH2 step settles to 0.1% in
+   100 ns at ss (73 ns at ff). Reaching 20 V/us into the 1.9 pF at ss would take
+   about 150 uA of core current, near 290 uW, against the 200 uW budget. It was
+   left as it is, because the loop benches meet their rows at every corner
+   with it; the budget line stays missed and no specification row depends on
+   it alone.
+
+Ci1 as large plates
+   Ci1 was first six plates of 21.76 um a side, each with the area of 120
+   units. The kit's MIM model grows every edge by 0.055 um (ff) to 0.245 um
+   (ss), which moves a large plate far less than a unit, so a1 came out 8.5%
+   low at ff and 8.8% high at ss (``trim_weights`` x1 steps of 0.183, 0.200
+   and 0.218 V at ff, tt and ss). Ci1 is now 720 units a side, like Cs1 and
+   Cdac1.
+
+Start of the trim weight bench at ff
+   With two settling cycles the code-0 reference of ``trim_weights`` still
+   held the end of the common-mode loop's start at ff, and every weight came
+   out 0.54 units high (``signoff run``, first whole run). The bench now
+   settles for twelve cycles, and the largest error at ff is 0.016 units.

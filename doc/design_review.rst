@@ -87,3 +87,70 @@ First review
        limits.
      - ``signoff run signoff/int1.toml``. Not built yet: it comes with the
        layout.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases.
+Each was checked with the shortest run that shows it, or by analysis where the
+part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A stored trim code cannot be put back after power-up. Reset clears the
+       trim logic, and START is the only way to change TRIM, but in the field
+       the real bridge is connected, so a search would null the temperature
+       signal itself.
+     - serious
+     - The trim logic gets LOAD and CODE[5:0], which set TRIM without a
+       search (doc/trim_logic.rst).
+     - Reset, load and hold cases in the logic's testbench. Not built yet.
+   * - 2
+     - Trim codes 0, +31 and -31 select no group or every group, so a swap of
+       two trim bits, or a dead small group, passes ``dc_mean`` and
+       ``trim_mean`` and leaves up to 3.3% FS after a search.
+     - serious
+     - ``trim_weights`` measures the charge of each trim bit alone, with both
+       signs, on int1 at every corner. The planted fault that swaps the
+       8-unit and 16-unit groups is caught there; ``trim_mean`` cannot see it,
+       because both of its codes select both groups.
+     - The row ``trim_weight`` (every bit within 0.3 units of nominal) and the
+       fault ``swap_trim_groups``. Feeding the measured weights to the model
+       comes with the model.
+   * - 3
+     - The model omits the offset of ota1. With the top plates reset to VCMI,
+       the offset adds (Cs1 + Cdac1) Vos a cycle, twice Vos at the input, and
+       12 mV of offset takes 2% FS of the 25.8% trim range.
+     - serious
+     - ota1's offset is budgeted at 9 mV at three sigma, which leaves 0.67% FS
+       at a +25% bridge, and is measured with 30 mismatch samples.
+     - The row ``ota1_offset`` at every corner. Its use in the model, with
+       both signs, comes with the model.
+   * - 4
+     - START is not defined as a level or a pulse and is not synchronised. A
+       tester that holds START until DONE would start a second search, and an
+       asynchronous edge can reach the state flip-flops with two values.
+     - serious
+     - START passes through two flip-flops, a search starts only on its rising
+       edge while idle, and DONE is cleared when START is accepted
+       (doc/trim_logic.rst).
+     - A logic testbench case with START held high through DONE. Not built
+       yet.
+   * - 5
+     - Start-up was shown only for supply ramps of 0.1 and 10 us. A start-up
+       that couples the supply edge through a capacitor injects 0.16 nA during
+       a 10 ms ramp and can leave the bias off at ss, -40 C.
+     - serious
+     - The start-up senses the reference node and pulls the mirror at DC; it
+       has no capacitor. With it held off, the zero-current state was shown to
+       be stable in a run at ss, -40 C, 1.62 V.
+     - ``bias_startup`` at a 10 ms ramp at every corner, held to the same
+       20 uA by the row ``bias_start_current_slow``.
