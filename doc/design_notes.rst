@@ -201,3 +201,63 @@ Start of the trim weight bench at ff
    held the end of the common-mode loop's start at ff, and every weight came
    out 0.54 units high (``signoff run``, first whole run). The bench now
    settles for twelve cycles, and the largest error at ff is 0.016 units.
+
+Span of the gain staircase
+   In the first whole CI run after Ci1 became unit plates (``.ci/run`` on a
+   clean clone of the commit that made that change), every one of the 30
+   ``int1_gain`` runs ended without a figure: the x1 step at ss was 0.099 V,
+   so the six rising cycles stopped at +0.595 V, and the measurement refuses
+   a staircase that does not reach both ends of the ±0.6 V swing. The bench
+   now starts x1 at +0.9 V from its initial condition and walks it down for
+   16 cycles to about -0.70 V. The first three steps, which still carry the
+   start from the initial condition, lie above the swing and are not used.
+   The walk is 17 cycles against the 19 of the old up-and-down walk.
+   ``signoff sim … int1_gain --corner ss_n40C_1v62 --samples 2``: swing
+   +0.899 to -0.704 V, least gain 70.88 and 70.97 dB (schematic).
+
+Bench CPU time
+   Each bench's time was estimated before its run from the number of clock
+   cycles and the cost of a cycle in an earlier run. ``loop_dc`` (288 cycles
+   of the whole modulator at a 2 ns step bound) took 7 min 42 s, 8 min 29 s
+   and 8 min 11 s of CPU time at tt, ss and ff with Ci1 as six large plates
+   (``signoff sim``, one corner a run), and was estimated at 8 to 11 minutes
+   with Ci1 as 1,440 unit plates. Measured with the unit plates, schematic,
+   one ngspice thread a run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Run
+        - Time a run
+      * - ``loop_dc`` tt_027C_1v80
+        - whole CI run (eight runs sharing eight cores), from the deck's
+          writing to the end of its log
+        - 556 s
+      * - ``loop_dc`` ss_n40C_1v62
+        - the same
+        - 590 s
+      * - ``loop_dc`` ff_085C_1v98
+        - the same
+        - 547 s
+      * - ``loop_dc`` ff_085C_1v98
+        - ``signoff sim … loop_dc --corner ff_085C_1v98 -j 1``, alone, user
+          CPU time
+        - 660 s
+      * - ``loop_trim`` tt_027C_1v80, codes +31 and -31
+        - whole CI run
+        - 563 and 568 s
+      * - ``trim_weights``, three corners
+        - whole CI run
+        - 115 to 127 s
+      * - ``int1_gain`` ss_n40C_1v62, one mismatch sample
+        - ``signoff sim … --samples 2 -j 2``, user CPU time over two
+        - 149 s
+      * - ``comp_offset``, one mismatch sample
+        - whole CI run, 90 runs
+        - 25 s on average
+
+   The two loop figures of ff differ by a fifth with the same deck; the
+   cause was not looked into. The whole CI run took 26 minutes on 8 cores
+   (1564 s from ``.ci/run`` to its end), of which the sign-off's rows took
+   1376 s and its fault 172 s.

@@ -41,7 +41,41 @@ review (doc/design_review.rst) keep what was learned and what was checked.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn or extracted
+yet), from `signoff run signoff/vestrim.toml` in the whole CI run on a clean
+clone (`.ci/run`, report.json and the run folders under
+build/signoff/vestrim/spec/), unless the row names another run. Corners are
+tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98; mismatch rows give the mean
+± 3 sigma of 30 samples.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| dc_mean (bitstream mean 0.2969 at +0.3 FS, TRIM = 0) | ≤ 0.03 FS | 0.0031 | 0.0031 | 0.0031 |
+| trim_mean, code +31 (mean 0.0469, ideal 0.0417) | ≤ 0.03 FS | 0.0052 | not run (typical only) | not run |
+| trim_mean, code -31 (mean 0.5625, ideal 0.5583) | ≤ 0.03 FS | 0.0042 | not run | not run |
+| power (VDD average over the counted window) | ≤ 1.0 mW | 0.296 | 0.249 (not a row) | 0.385 (not a row) |
+| ota1_pm, integrating phase | ≥ 60° | 90.6 | 97.5 | 88.6 |
+| ota1_pm_ph1, sampling phase (project row) | ≥ 60° | 80.1 | 89.5 | 79.2 |
+| ota1 unity-gain frequency / DC loop gain (printed, no row) | | 30.3 MHz / 70.1 dB | 30.6 MHz / 72.1 dB | 32.3 MHz / 67.4 dB |
+| ota1_tail, VDS - VDSAT (project row) | ≥ 50 mV | 403 | 109 | 690 |
+| ota2_pm | ≥ 60° | 89.6 | 95.3 | 87.9 |
+| ota2_tail (project row) | ≥ 50 mV | 453 | 164 | 735 |
+| bias_start_current, 0.1 and 10 us ramps | ≥ 20 uA | 147.0 | 140.0 | 159.9 |
+| bias_start_current_slow, 10 ms ramp (project row) | ≥ 20 uA | 147.0 | 140.0 | 159.9 |
+| bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.27 / 1.22 | 1.37 / 1.09 | 1.58 / 1.27 |
+| comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.2 to 9.9 | -9.9 to 8.8 |
+| comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 |
+| ota1_offset (project row) | ±9 mV | -5.0 to 5.3 | -5.0 to 5.3 | -5.1 to 5.4 |
+| int1_gain, least gain over ±0.6 V, every one of 30 samples | ≥ 60 dB | not run (ss only) | 67.6 to 72.1 (least at sample 27) | not run (ss only) |
+| trim_weight, worst trim bit of ±1 to ±16 units (project row) | ≤ 0.3 units | 0.012 | 0.009 | 0.016 |
+| sndr, trim_residual, model_match | | not built: the model and the trim search | | |
+| logic_bench, logic_reset, logic_*_slack, logic_route | | not built: the trim logic | | |
+
+The planted fault `swap_trim_groups` (the 8-unit and 16-unit groups on each
+other's code bits) is caught by `trim_weight`: 8.01 units at every corner.
+The rows `trim_mean` and `dc_mean` cannot see it, because their codes (0, +31,
+-31) select no group or both groups. Everything not met or not built stands in
+`signoff/pending`, which CI prints.
 
 ## Use
 
