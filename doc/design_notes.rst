@@ -231,8 +231,8 @@ Bench CPU time
         - Run
         - Time a run
       * - ``loop_dc`` tt_027C_1v80
-        - whole CI run (eight runs sharing eight cores), from the deck's
-          writing to the end of its log
+        - the first whole CI run with Ci1 as unit plates (eight runs sharing
+          eight cores), from the deck's writing to the end of its log
         - 556 s
       * - ``loop_dc`` ss_n40C_1v62
         - the same
@@ -253,11 +253,15 @@ Bench CPU time
       * - ``int1_gain`` ss_n40C_1v62, one mismatch sample
         - ``signoff sim … --samples 2 -j 2``, user CPU time over two
         - 149 s
+      * - ``int1_gain`` ss_n40C_1v62, all 30 samples
+        - ``signoff sim … int1_gain --corner ss_n40C_1v62 -j 8``, user CPU
+          time over 30 (12 min 25 s wall)
+        - 182 s
       * - ``comp_offset``, one mismatch sample
         - whole CI run, 90 runs
         - 25 s on average
 
    The two loop figures of ff differ by a fifth with the same deck; the
-   cause was not looked into. The whole CI run took 26 minutes on 8 cores
-   (1564 s from ``.ci/run`` to its end), of which the sign-off's rows took
+   cause was not looked into. That first whole CI run with the unit plates
+   took 26 minutes on 8 cores (1564 s from ``.ci/run`` to its end), of which the sign-off's rows took
    1376 s and its fault 172 s.
