@@ -22,6 +22,6 @@ pytest:
 # the project's own tests, then the whole sign-off; only SIGNOFF PASS is signed off
 signoff: tables
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: pytest signoff

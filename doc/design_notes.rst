@@ -265,3 +265,10 @@ Bench CPU time
    cause was not looked into. That first whole CI run with the unit plates
    took 26 minutes on 8 cores (1564 s from ``.ci/run`` to its end), of which the sign-off's rows took
    1376 s and its fault 172 s.
+
+Verdict line of the test command
+   ``make test`` first looked for a last line of exactly ``SIGNOFF OPEN`` or
+   ``SIGNOFF PASS``, but the sign-off writes the design's name and a summary
+   after the verdict, so the clean-clone CI run of commit b81333a ended
+   SIGNOFF OPEN and still failed ``make``. The pattern now takes the verdict
+   word followed by a space or the line's end.
