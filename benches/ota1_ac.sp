@@ -150,33 +150,8 @@ let gain2 = db(t2)
 let phase2 = 180/pi*cph(t2)
 let gain1 = db(t1)
 let phase1 = 180/pi*cph(t1)
-let logf = log10(real(frequency))
-let points = length(logf)
-
-* first crossing of 0 dB, interpolated in log frequency
-let index = 1
-while index < points
-  if gain2[index] < 0
-    break
-  end
-  let index = index + 1
-end
-let share = gain2[index-1]/(gain2[index-1] - gain2[index])
-let unity_gain_mhz = 10^(logf[index-1] + share*(logf[index] - logf[index-1]))/1e6
-let phase_margin_deg = 180 + phase2[index-1] + share*(phase2[index] - phase2[index-1])
-
-let index = 1
-while index < points
-  if gain1[index] < 0
-    break
-  end
-  let index = index + 1
-end
-let share = gain1[index-1]/(gain1[index-1] - gain1[index])
-let phase_margin_ph1_deg = 180 + phase1[index-1] + share*(phase1[index] - phase1[index-1])
-
-* the sweep starts at 10 Hz, well below the open-loop pole near 5 kHz
-let dc_loop_gain_db = gain2[0]
-print phase_margin_deg phase_margin_ph1_deg unity_gain_mhz dc_loop_gain_db
+* measure/loopgain.py reads the 0 dB crossings and the dc gain; the sweep starts at
+* 10 Hz, well below the open-loop pole near 5 kHz
+wrdata loopgain.txt gain2 phase2 gain1 phase1
 .endc
 .end

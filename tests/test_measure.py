@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure import bitstream, records, staircase, trim
+from measure import bitstream, loopgain, records, staircase, trim
 
 
 def write_loop(folder, ones, input_fs=0.3, trim_code=0, vdd=1.8, count=256, first=32):
@@ -201,3 +201,60 @@ def test_trim_figures(tmp_path, capsys):
     assert result["weight_pos2"] == pytest.approx(2.5)
     assert result["trim_weight_error"] == pytest.approx(0.5)
     assert not math.isnan(result["weight_neg16"])
+
+
+# loop gain crossings
+
+def two_pole_loop(dc_gain=3000.0, first_pole=1e4, second_pole=60e6):
+    """db and degrees of t = A / ((1 + jf/p1)(1 + jf/p2)) on the decks' sweep, 20 points a decade from 10 Hz."""
+    frequency = [10 ** (1 + k / 20) for k in range(181)]
+    gain, phase = [], []
+    for f in frequency:
+        t = dc_gain / ((1 + 1j * f / first_pole) * (1 + 1j * f / second_pole))
+        gain.append(20 * math.log10(abs(t)))
+        phase.append(math.degrees(math.atan2(t.imag, t.real)))
+    return frequency, gain, phase
+
+
+def test_crossing_of_a_single_pole_loop():
+    unity, margin = loopgain.crossing(*two_pole_loop(second_pole=1e15))
+    assert unity == pytest.approx(3e7, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.1)
+
+
+def test_crossing_of_a_two_pole_loop():
+    unity, margin = loopgain.crossing(*two_pole_loop())
+    # |t| = 1 where f^2 (1 + f^2/p2^2) = (A p1)^2, about 27.3 MHz; the margin is 90 - atan(f/p2)
+    expected = math.sqrt((-(60e6 ** 2) + math.sqrt(60e6 ** 4 + 4 * (3e7 * 60e6) ** 2)) / 2)
+    assert unity == pytest.approx(expected, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected / 60e6)), abs=0.2)
+
+
+def test_crossing_needs_gain_at_the_start():
+    frequency, gain, phase = two_pole_loop(dc_gain=0.5)
+    with pytest.raises(records.RecordError):
+        loopgain.crossing(frequency, gain, phase)
+
+
+def test_crossing_needs_a_fall_through_0_db():
+    frequency, gain, phase = two_pole_loop(first_pole=1e12, second_pole=1e15)
+    with pytest.raises(records.RecordError):
+        loopgain.crossing(frequency, gain, phase)
+
+
+def test_loop_gain_figures(tmp_path, capsys):
+    frequency, gain2, phase2 = two_pole_loop()
+    _, gain1, phase1 = two_pole_loop(second_pole=30e6)
+    rows = zip(frequency, gain2, phase2, gain1, phase1)
+    (tmp_path / "loopgain.txt").write_text("".join(f"{f} {g2} {f} {p2} {f} {g1} {f} {p1}\n" for f, g2, p2, g1, p1 in rows))
+    assert loopgain.main(["loopgain", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["dc_loop_gain_db"] == pytest.approx(20 * math.log10(3000), abs=0.01)
+    assert result["phase_margin_deg"] > result["phase_margin_ph1_deg"] > 45
+    assert result["unity_gain_mhz"] == pytest.approx(27.3, rel=0.02)
+
+
+def test_loop_gain_refuses_a_short_row(tmp_path):
+    (tmp_path / "loopgain.txt").write_text("10 70 10 0 10 72\n")
+    with pytest.raises(records.RecordError):
+        loopgain.main(["loopgain", str(tmp_path)])
