@@ -17,16 +17,20 @@ def run_folder(argv):
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
-def read_table(path, columns, rows=None):
-    """Rows of exactly `columns` numbers; with `rows`, exactly that many rows."""
+def _lines(path):
+    """(line number, fields) of each non-blank line of a deck's table."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    table = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
+        if line.strip():
+            yield number, line.split()
+
+
+def read_table(path, columns, rows=None):
+    """Rows of exactly `columns` numbers; with `rows`, exactly that many rows."""
+    table = []
+    for number, fields in _lines(path):
         if len(fields) != columns:
             raise RecordError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
         try:
@@ -43,25 +47,14 @@ def read_table(path, columns, rows=None):
 def read_settings(path, names):
     """One `name value` pair a line; every name must be there."""
     settings = {}
-    for name, value in ((row[0], row[1]) for row in _pairs(path)):
-        settings[name] = value
+    for number, fields in _lines(path):
+        if len(fields) != 2:
+            raise RecordError(f"{path}:{number}: expected a name and a value")
+        try:
+            settings[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
     missing = [name for name in names if name not in settings]
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")
     return settings
-
-
-def _pairs(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise RecordError(f"{path}:{number}: expected a name and a value")
-        try:
-            yield fields[0], float(fields[1])
-        except ValueError as error:
-            raise RecordError(f"{path}:{number}: {error}") from None
