@@ -1,6 +1,7 @@
 * circuit files above the leaf cells
 .include $ROOT/spice/dac_logic.spice
 .include $ROOT/spice/phase_buffer.spice
+.include $ROOT/spice/int1_drive.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .options num_threads=1

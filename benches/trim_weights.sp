@@ -28,8 +28,23 @@ vtrim4 trim4 0 pwl(0 0 {start(5)} 0 {start(5)+0.5n} {vdd} {start(6)} {vdd} {star
 vtrim5 trim5 0 pwl(0 0 {start(6)} 0 {start(6)+0.5n} {vdd})
 
 xbias ibias1 ibias2 vdd 0 bias
-xint1 inp inn x1p x1n vrefp vrefn vcm vcmi vcmo ph1 ph1d ph2 ph2d y yb
-+ trim0 trim1 trim2 trim3 trim4 trim5 ibias1 vdd 0 int1
+xdrive1 ph1 ph1d ph2 ph2d y yb trim0 trim1 trim2 trim3 trim4 trim5
++ p1 p1b p2 p2b p1d p1db p2d
++ pos_refp_b1 pos_refn1 neg_refp_b1 neg_refn1 cm1
++ pos_refp_b2 pos_refn2 neg_refp_b2 neg_refn2 cm2
++ pos_refp_b4 pos_refn4 neg_refp_b4 neg_refn4 cm4
++ pos_refp_b8 pos_refn8 neg_refp_b8 neg_refn8 cm8
++ pos_refp_b16 pos_refn16 neg_refp_b16 neg_refn16 cm16
++ pos_refp_b89 pos_refn89 neg_refp_b89 neg_refn89 cm89
++ vdd 0 int1_drive
+xint1 inp inn x1p x1n vrefp vrefn vcm vcmi vcmo p1 p1b p2 p2b p1d p1db p2d
++ pos_refp_b1 pos_refn1 neg_refp_b1 neg_refn1 cm1
++ pos_refp_b2 pos_refn2 neg_refp_b2 neg_refn2 cm2
++ pos_refp_b4 pos_refn4 neg_refp_b4 neg_refn4 cm4
++ pos_refp_b8 pos_refn8 neg_refp_b8 neg_refn8 cm8
++ pos_refp_b16 pos_refn16 neg_refp_b16 neg_refn16 cm16
++ pos_refp_b89 pos_refn89 neg_refp_b89 neg_refn89 cm89
++ ibias1 vdd 0 int1
 * int2 is the load of int1, its own output is left to saturate
 xint2 x1p x1n x2p x2n vrefp vrefn vcm vcmi vcmo ph1 ph1d ph2 ph2d y yb ibias2 vdd 0 int2
 

@@ -28,7 +28,4 @@ xstart control clk bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xhold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrelease control clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwire_gate gate vss 2f
-cwire_top top vss 2f
 .ends bootstrap

@@ -31,7 +31,4 @@ xpbp topp ph2b vbref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xnbn topn ph2 vbref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbn topn ph2b vbref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire load
-cwire_cmc cmc vss 2.6f
-
 .ends cmfb1

@@ -77,11 +77,4 @@ xpsrcp1 srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.66 l=1 ad=1.351 as=1.351 
 xpsrcp2 srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.66 l=1 ad=1.351 as=1.351 pd=9.9 ps=9.9
 xpsrcp3 srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.66 l=1 ad=1.351 as=1.351 pd=9.9 ps=9.9
 
-* estimated wire loads
-cwire_foldn foldn vss 2.6f
-cwire_foldp foldp vss 2.6f
-cwire_tail tail vss 5.4f
-cwire_outn outn vss 5.4f
-cwire_outp outp vss 5.4f
-
 .ends ota1
