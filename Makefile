@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/vestrim.toml
-JOBS ?= 8
+CONFIGS := signoff/int1.toml signoff/vestrim.toml
+JOBS ?= $(shell nproc)
 
-.PHONY: tables sim test pytest signoff
+.PHONY: tables layout sim test pytest signoff
 
 tables: build/sizing/gmid.csv build/sizing/switches.csv
 
@@ -12,6 +13,12 @@ build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 build/sizing/switches.csv: sizing/switches.py sizing/kit.py
 	$(PYTHON) sizing/switches.py --out build/sizing
 
+# the drawn core of the first integrator
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/int1.py --out build/layout
+
 # one conversion at typical: prints the bitstream mean of loop_dc
 sim:
 	signoff sim $(CONFIG) loop_dc --corner tt_027C_1v80 -j 1 --out build/sim
@@ -19,9 +26,22 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the project's own tests, then the whole sign-off; only SIGNOFF PASS is signed off
-signoff: tables
-	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+# the project's own tests, then the whole sign-off of each configuration; only SIGNOFF PASS is signed off
+signoff: tables layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; exit $$status
 
 test: pytest signoff
+
+# each block's shortest bench at the crossings of supply, temperature and passives, outside CI
+CROSSINGS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rchigh
+.PHONY: crossings
+crossings:
+	signoff sim benches/crossings.toml ota1_ac ota2_ac cm1_ac cm2_ac bias_startup int1_gain trim_weights loop_dc \
+	  --corner $(CROSSINGS) --samples 0 -j $(or $(CROSSING_JOBS),2) --out $(or $(CROSSING_OUT),build/crossings)/blocks
+	signoff sim benches/crossings.toml comp_offset --corner $(CROSSINGS) --samples 3 -j $(or $(CROSSING_JOBS),2) \
+	  --out $(or $(CROSSING_OUT),build/crossings)/comparator
