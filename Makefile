@@ -37,11 +37,19 @@ signoff: tables layout
 
 test: pytest signoff
 
-# each block's shortest bench at the crossings of supply, temperature and passives, outside CI
+# each block's shortest bench at the crossings of supply, temperature and passives, outside CI;
+# both runs go ahead even when the first misses a row, and the target fails if either did
 CROSSINGS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rchigh
+CROSSING_JOBS ?= 2
+CROSSING_OUT ?= build/crossings
 .PHONY: crossings
-crossings:
+crossings: SHELL := /bin/bash
+crossings: layout
+	@mkdir -p $(CROSSING_OUT)
+	@status=0; \
 	signoff sim benches/crossings.toml ota1_ac ota2_ac cm1_ac cm2_ac bias_startup int1_gain trim_weights loop_dc \
-	  --corner $(CROSSINGS) --samples 0 -j $(or $(CROSSING_JOBS),2) --out $(or $(CROSSING_OUT),build/crossings)/blocks
-	signoff sim benches/crossings.toml comp_offset --corner $(CROSSINGS) --samples 3 -j $(or $(CROSSING_JOBS),2) \
-	  --out $(or $(CROSSING_OUT),build/crossings)/comparator
+	  --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out $(CROSSING_OUT)/blocks \
+	  | tee $(CROSSING_OUT)/blocks.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff sim benches/crossings.toml comp_offset --corner $(CROSSINGS) --samples 3 -j $(CROSSING_JOBS) \
+	  --out $(CROSSING_OUT)/comparator | tee $(CROSSING_OUT)/comparator.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	exit $$status

@@ -4,7 +4,9 @@ comparator trip points, offset, hysteresis and delay
 * moves the trip points by several millivolts, and the trapezoidal rule at reltol=1e-4 still
 * dithers the decision over 1.4 mV at ss, so gear integration is used.
 .options reltol=1e-4 method=gear
-.param overdrive=0
+.param preset=-60m
+.param near=-60m
+.param level=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -15,11 +17,12 @@ vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 92.5n 195.3125n)
 rclk clksrc clk 100
 
 * differential input around 0.8 V
-* The ramp holds -21 mV for five decisions, rises 0.2 mV a clock to +21 mV over 210 clocks,
-* then falls back at the same rate, 425 clocks in all. A trip point outside +-21 mV fails the run.
-vramp ramp 0 pwl(0 -21m 898.90625n -21m 41914.53125n 21m 82930.15625n -21m)
-* step of the delay run, zero in the ramp run
-vstep vd ramp pwl(0 0 508.28125n 0 508.78125n {overdrive})
+* Each test is three decisions, the input moving while the clock is low: preset sets the
+* output latch low or high, near is the nearest level already known to decide the same way,
+* and the decision at level is read. As the search closes, near comes within 0.2 mV of level,
+* which is the history of a slow ramp; with preset alone one trip point of three at ss came
+* 0.2 mV off the ramp's.
+vd vd 0 pwl(0 {preset} 115n {preset} 115.5n {near} 310.5n {near} 311n {level})
 vcm cm 0 0.8
 einp sp cm vd 0 0.5
 einn sn cm vd 0 -0.5
@@ -49,41 +52,110 @@ xp z a vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 
 .control
 save v(vd) v(clk) v(y) v(vdd) vsup#branch
-tran 10n 82930.15625n
 
-* ramp run
-let period = 195.3125e-9
-let edge0 = 20.25e-9
-let hold = 898.90625e-9
-let top = 41914.53125e-9
-meas tran supply find v(vdd) at=10n
-let half = supply / 2
-meas tran t_high when v(y)=$&half rise=1 from=$&hold
-meas tran t_low when v(y)=$&half fall=1 from=$&top
-let edge_high = edge0 + floor((t_high - edge0) / period) * period
-let edge_low = edge0 + floor((t_low - edge0) / period) * period
-meas tran v_high find v(vd) at=$&edge_high
-meas tran v_low find v(vd) at=$&edge_low
-meas tran i_supply avg vsup#branch from=$&hold to=$&top
-let trip_high_mv = 1000 * v_high
-let trip_low_mv = 1000 * v_low
+* Bisection on a 0.2 mV grid from -25.3 to +25.3 mV (levels 0 to 253), eight tests a trip
+* point. trip_high is the lowest level that decides high after a low decision, trip_low the
+* highest that decides low after a high one. The ends -1 and 254 are taken as low and high
+* untested, so a trip point at or outside the grid's end fails the run. The search keeps its
+* vectors in the const plot, because every tran opens a plot of its own.
+let grid_low = -25.3e-3
+let grid_step = 0.2e-3
+let read = 485e-9
+
+* trip_high, preset low
+let below = -1
+let above = 254
+while above - below gt 1
+  let middle = floor((below + above)/2)
+  let trial = grid_low + middle*grid_step
+  let near = grid_low + below*grid_step
+  if below lt 0
+    let near = -60e-3
+  end
+  alterparam preset = -60m
+  alterparam near = $&near
+  alterparam level = $&trial
+  reset
+  tran 10n 490n
+  meas tran supply find v(vdd) at=10n
+  meas tran decision find v(y) at=$&read
+  let high = decision gt supply/2
+  set high = $&high
+  setplot const
+  if $high
+    let above = middle
+  else
+    let below = middle
+  end
+end
+if above gt 253
+  echo "error: no level up to +25.3 mV decides high"
+  quit 1
+end
+if above lt 1
+  echo "error: -25.3 mV already decides high"
+  quit 1
+end
+let trip_high_mv = 1000*(grid_low + above*grid_step)
+
+* trip_low, preset high
+let below = -1
+let above = 254
+while above - below gt 1
+  let middle = floor((below + above)/2)
+  let trial = grid_low + middle*grid_step
+  let near = grid_low + above*grid_step
+  if above gt 253
+    let near = 60e-3
+  end
+  alterparam preset = 60m
+  alterparam near = $&near
+  alterparam level = $&trial
+  reset
+  tran 10n 490n
+  meas tran supply find v(vdd) at=10n
+  meas tran decision find v(y) at=$&read
+  let high = decision gt supply/2
+  set high = $&high
+  setplot const
+  if $high
+    let above = middle
+  else
+    let below = middle
+  end
+end
+if below gt 252
+  echo "error: +25.3 mV still decides low"
+  quit 1
+end
+if below lt 0
+  echo "error: no level down to -25.3 mV decides low"
+  quit 1
+end
+let trip_low_mv = 1000*(grid_low + below*grid_step)
+
 let offset_mv = (trip_high_mv + trip_low_mv) / 2
 let hysteresis_mv = (trip_high_mv - trip_low_mv) / 2
-let power_uw = -1e6 * i_supply * supply
-print trip_high_mv trip_low_mv offset_mv hysteresis_mv power_uw
+print trip_high_mv trip_low_mv offset_mv hysteresis_mv
 
-* delay run: y low at -21 mV, then one decision 1 mV past the upper trip point
-let step = v_high + 1e-3 + 21e-3
-let edge3 = edge0 + 3 * period
-set half = $&half
-set edge3 = $&edge3
-alterparam overdrive = $&step
+* delay run: y low, then one decision 1 mV past the upper trip point; power over the
+* clock period that ends at that decision
+let step = trip_high_mv/1000 + 1e-3
+alterparam preset = -60m
+alterparam near = -60m
+alterparam level = $&step
 reset
-tran 0.05n 660n
-meas tran t_clk when v(clk)=$half rise=4
-meas tran t_y when v(y)=$half rise=1 from=$edge3
+tran 0.05n 490n
+meas tran supply find v(vdd) at=10n
+let half = supply/2
+meas tran t_clk when v(clk)=$&half rise=3
+meas tran t_y when v(y)=$&half rise=1 from=312n
 let delay_ns = 1e9 * (t_y - t_clk)
-print delay_ns
+let edge0 = 20.25e-9 + 195.3125e-9
+let edge1 = edge0 + 195.3125e-9
+meas tran i_supply avg vsup#branch from=$&edge0 to=$&edge1
+let power_uw = -1e6 * i_supply * supply
+print delay_ns power_uw
 .endc
 
 .end

@@ -33,9 +33,14 @@ cload_y y 0 20f
 * summing nodes reach dc only through capacitors
 .ic v(xdut.xint1.sum_p)=0.2 v(xdut.xint1.sum_n)=0.2 v(xdut.xint2.sum_p)=0.2 v(xdut.xint2.sum_n)=0.2
 
+* KLU and a 4 ns step bound take about a quarter off the run; over 64 cycles the bits were
+* those of Sparse at 2 ns and x1 stayed within 45 uV of it
+.options klu
+
 .control
 save v(y) v(vdd) i(vsupply) v(code) v(input)
-tran 2n 56.5u
+save v(xdut.xint1.sum_p) v(xdut.xint1.sum_n) v(xdut.x1p) v(xdut.x1n)
+tran 4n 56.5u
 let vsup = v(vdd)[0]
 let t_first = 32 * 195.3125e-9
 let t_last = 288 * 195.3125e-9
@@ -54,6 +59,9 @@ while k < 288
   echo "$&k $&y_sample" >> bits.txt
   let k = k + 1
 end
+
+* int1's summing nodes and outputs for measure/settling.py
+wrdata settle.txt v(xdut.xint1.sum_p) v(xdut.xint1.sum_n) v(xdut.x1p) v(xdut.x1n)
 
 meas tran supply_current avg i(vsupply) from=$&t_first to=$&t_last
 let power_mw = -supply_current * vsup * 1e3

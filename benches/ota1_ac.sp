@@ -1,45 +1,7 @@
 ota1 loop gain in the integrating (ph2) and sampling (ph1) feedback networks
 .options num_threads=1
 
-* capacitor arrays of the first integrator
-.subckt units10 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu9 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu10 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-.ends units10
-
-.subckt units30 top bottom
-xg1 top bottom units10
-xg2 top bottom units10
-xg3 top bottom units10
-.ends units30
-
-.subckt units120 top bottom
-xg1 top bottom units30
-xg2 top bottom units30
-xg3 top bottom units30
-xg4 top bottom units30
-.ends units120
-
-.subckt ci1 top bottom
-xg1 top bottom units120
-xg2 top bottom units120
-xg3 top bottom units120
-xg4 top bottom units120
-xg5 top bottom units120
-xg6 top bottom units120
-.ends ci1
-
 * supplies, references and static phase levels
-* bench model of the bias block: an ideal sink of 10 uA on each ibias pin
-.param ibias = 10u
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vcmsource vcmsource 0 0.7
@@ -52,18 +14,21 @@ vcmosource vcmosource 0 0.8
 rcmo vcmosource vcmo 50
 vcmi vcmi 0 0.2
 
+* one bias block for each network; ib2 would feed ota2, so it ends on vdd
+xbias2 ibias2 vdd vdd 0 bias
+xbias1 ibias1 vdd vdd 0 bias
+
 * ph2 network: ota1 integrating onto ci1 from cs1 and cdac1
-ibiasa ibiasa 0 {ibias}
-xamp2 gatep2 gaten2 outp2 outn2 cmc2 vbref2 ibiasa vdd 0 ota1
+xamp2 gatep2 gaten2 outp2 outn2 cmc2 vbref2 ibias2 vdd 0 ota1
 xcm2 outp2 outn2 cmc2 vbref2 vcmo 0 high high 0 vdd 0 cmfb1
-xcip2 sump2 outn2 ci1
-xcin2 sumn2 outp2 ci1
-xcsp2 sump2 csbp2 units120
-xcsn2 sumn2 csbn2 units120
+xcip2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=720 mult=720
+xcin2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=720 mult=720
+xcsp2 sump2 csbp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=120 mult=120
+xcsn2 sumn2 csbn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=120 mult=120
 xswsp2 csbp2 high vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswsn2 csbn2 high vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcdp2 sump2 dacbp2 units120
-xcdn2 sumn2 dacbn2 units120
+xcdp2 sump2 dacbp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=120 mult=120
+xcdn2 sumn2 dacbn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=120 mult=120
 xswdp2 dacbp2 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xswdn2 dacbn2 high vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch junction and wire load on the summing nodes, wire on the outputs
@@ -73,11 +38,10 @@ cwop2 outp2 0 30f
 cwon2 outn2 0 30f
 
 * ph1 network: ci1 alone on the summing nodes, outputs sampled by int2
-ibiasb ibiasb 0 {ibias}
-xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibiasb vdd 0 ota1
+xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibias1 vdd 0 ota1
 xcm1 outp1 outn1 cmc1 vbref1 vcmo high 0 0 high vdd 0 cmfb1
-xcip1 sump1 outn1 ci1
-xcin1 sumn1 outp1 ci1
+xcip1 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=720 mult=720
+xcin1 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=720 mult=720
 cwsp1 sump1 0 50f
 cwsn1 sumn1 0 50f
 cwop1 outp1 0 30f
@@ -86,10 +50,24 @@ xtgnp1 outp1 high cs2bp1 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 p
 xtgpp1 outp1 0 cs2bp1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xtgnn1 outn1 high cs2bn1 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtgpn1 outn1 0 cs2bn1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xcs2p1 cs2tp1 cs2bp1 units30
-xcs2n1 cs2tn1 cs2bn1 units30
+xcs2p1 cs2tp1 cs2bp1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=30 mult=30
+xcs2n1 cs2tn1 cs2bn1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=30 mult=30
 xsw2p1 cs2tp1 high vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n1 cs2tn1 high vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads of ota1 and cmfb1, which the drawn int1 carries in its extraction
+cfoldn2 xamp2.foldn 0 2.6f
+cfoldp2 xamp2.foldp 0 2.6f
+ctail2 xamp2.tail 0 5.4f
+coutp2 outp2 0 5.4f
+coutn2 outn2 0 5.4f
+ccmc2 cmc2 0 2.6f
+cfoldn1 xamp1.foldn 0 2.6f
+cfoldp1 xamp1.foldp 0 2.6f
+ctail1 xamp1.tail 0 5.4f
+coutp1 outp1 0 5.4f
+coutn1 outn1 0 5.4f
+ccmc1 cmc1 0 2.6f
 
 * loop break in series with the gates: voltage and current injection (Middlebrook)
 vinjp2 gatep2 sump2 dc 0 ac 1
@@ -120,9 +98,11 @@ rservo1 servo1 cmc1 1e12
 
 .control
 save @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds] @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xamp2.xpbias1.msky130_fd_pr__pfet_01v8[id] @m.xamp2.xpbias2.msky130_fd_pr__pfet_01v8[id]
 op
 let tail_margin_mv = 1000*(abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]))
-print tail_margin_mv
+let bias_ua = 1e6*abs(@m.xamp2.xpbias1.msky130_fd_pr__pfet_01v8[id] + @m.xamp2.xpbias2.msky130_fd_pr__pfet_01v8[id])
+print tail_margin_mv bias_ua
 
 save sump2 sumn2 gatep2 gaten2 i(vinjp2) i(vinjn2) sump1 sumn1 gatep1 gaten1 i(vinjp1) i(vinjn1)
 ac dec 20 10 10g

@@ -3,8 +3,7 @@ ota1 input offset at an output common mode of 0.8 V
 
 vdd vdd 0 {vdd}
 vcmi vcmi 0 0.2
-* bench model of the bias block
-ibias ibias 0 10u
+xbias ibias vdd vdd 0 bias
 
 * offset servo: drives the inputs about 0.2 V until the differential output is zero
 bservo control 0 v = -1000*(v(outp) - v(outn))
@@ -15,6 +14,13 @@ einn inn vcmi control 0 -0.5
 bcmc cmc 0 v = v(vbref) + 100*((v(outp) + v(outn))/2 - 0.8)
 
 xota inp inn outp outn cmc vbref ibias vdd 0 ota1
+
+* wire loads of ota1, which the drawn int1 carries in its extraction
+cfoldn xota.foldn 0 2.6f
+cfoldp xota.foldp 0 2.6f
+ctail xota.tail 0 5.4f
+coutp outp 0 5.4f
+coutn outn 0 5.4f
 
 .control
 save inp inn outp outn

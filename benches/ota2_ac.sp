@@ -1,34 +1,7 @@
 ota2 loop gain in the integrating (ph2) and sampling (ph1) feedback networks
 .options num_threads=1
 
-* capacitor arrays of the second integrator
-.subckt units10 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu9 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xu10 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-.ends units10
-
-.subckt units30 top bottom
-xg1 top bottom units10
-xg2 top bottom units10
-xg3 top bottom units10
-.ends units30
-
-.subckt units60 top bottom
-xg1 top bottom units30
-xg2 top bottom units30
-.ends units60
-
 * supplies, references and static phase levels
-* bench model of the bias block: an ideal sink on each ibias pin
-.param ibias = 5e-6
 * summing-node dc level, the input common mode of ota2
 .param vicm = 0.2
 vdd vdd 0 {vdd}
@@ -42,22 +15,25 @@ rrefn vrefnsource vrefn 50
 vcmosource vcmosource 0 0.8
 rcmo vcmosource vcmo 50
 
+* one bias block for each network; ib1 would feed ota1, so it ends on vdd
+xbias2 vdd ibias2 vdd 0 bias
+xbias1 vdd ibias1 vdd 0 bias
+
 * ph2 network: ota2 integrating onto ci2 from cs2 and cdac2
-ibiasa ibiasa 0 {ibias}
-xamp2 gatep2 gaten2 outp2 outn2 cmc2 vbref2 ibiasa vdd 0 ota2
+xamp2 gatep2 gaten2 outp2 outn2 cmc2 vbref2 ibias2 vdd 0 ota2
 xcm2 outp2 outn2 cmc2 vbref2 vcmo 0 high high 0 vdd 0 cmfb2
-xcip2 sump2 outn2 units60
-xcin2 sumn2 outp2 units60
+xcip2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=60 mult=60
+xcin2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=60 mult=60
 * top-plate switch to the summing node, then cs2 to vcm and cdac2 to the references.
 * At ss the cs2 path is about 5 kohm and the cdac2 path about 7 kohm in all.
 xswtp2 sump2 high topp2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswtn2 sumn2 high topn2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcsp2 topp2 csbp2 units30
-xcsn2 topn2 csbn2 units30
+xcsp2 topp2 csbp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=30 mult=30
+xcsn2 topn2 csbn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=30 mult=30
 xswsp2 csbp2 high vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswsn2 csbn2 high vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcdp2 topp2 dacbp2 units10
-xcdn2 topn2 dacbn2 units10
+xcdp2 topp2 dacbp2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=10 mult=10
+xcdn2 topn2 dacbn2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=10 mult=10
 xswdp2 dacbp2 0 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xswdn2 dacbn2 high vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch junction and wire on the summing nodes, comparator input and wire on the outputs
@@ -69,11 +45,10 @@ cwop2 outp2 0 19.8f
 cwon2 outn2 0 19.8f
 
 * ph1 network: ci2 alone on the summing nodes, outputs hold for the comparator
-ibiasb ibiasb 0 {ibias}
-xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibiasb vdd 0 ota2
+xamp1 gatep1 gaten1 outp1 outn1 cmc1 vbref1 ibias1 vdd 0 ota2
 xcm1 outp1 outn1 cmc1 vbref1 vcmo high 0 0 high vdd 0 cmfb2
-xcip1 sump1 outn1 units60
-xcin1 sumn1 outp1 units60
+xcip1 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=60 mult=60
+xcin1 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=60 mult=60
 cwsp1 sump1 0 19.8f
 cwsn1 sumn1 0 19.8f
 xcompp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -113,9 +88,11 @@ rservo1 servo1 cmc1 1e12
 
 .control
 save @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds] @m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xamp2.xpbias1.msky130_fd_pr__pfet_01v8[id] @m.xamp2.xpbias2.msky130_fd_pr__pfet_01v8[id]
 op
 let tail_margin_mv = 1000*(abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp2.xptail1.msky130_fd_pr__pfet_01v8[vdsat]))
-print tail_margin_mv
+let bias_ua = 1e6*abs(@m.xamp2.xpbias1.msky130_fd_pr__pfet_01v8[id] + @m.xamp2.xpbias2.msky130_fd_pr__pfet_01v8[id])
+print tail_margin_mv bias_ua
 
 save sump2 sumn2 gatep2 gaten2 i(vinjp2) i(vinjn2) sump1 sumn1 gatep1 gaten1 i(vinjp1) i(vinjn1)
 ac dec 20 10 10g

@@ -272,3 +272,613 @@ Verdict line of the test command
    after the verdict, so the clean-clone CI run of commit b81333a ended
    SIGNOFF OPEN and still failed ``make``. The pattern now takes the verdict
    word followed by a space or the line's end.
+
+Common-mode servo of the common-mode loop benches
+   ``cm1_ac`` and ``cm2_ac`` need a DC path to cmc that leaves the AC sweep
+   alone. Through a 1e12 ohm resistor and a servo gain of 100, the switch
+   junctions' gmin pulled cmc off, and the output common mode of ``cm1_ac`` at
+   tt sat at 0.793 V (ph2) and 0.779 V (ph1) against its 0.8 V target. A gain
+   of 1000 brought it to 0.799 and 0.798 V. The servo now reaches cmc through
+   a 1e12 H inductor with a gain of 10, which holds 0.8005 V in both states,
+   and the ph1 margin moved from 86.20 to 86.23 degrees between the first and
+   the last form. At every corner of ``cm1_ac`` and at ss of ``cm2_ac`` the
+   operating point needs ngspice's true gmin stepping after its dynamic gmin
+   stepping fails, and then converges (schematic, ``signoff sim`` at tt).
+
+Start of the rewritten gain staircase at ff
+   The first form of ``int1_gain`` with its own phases started x1 from an
+   ``.ic`` on the outputs and summing nodes. That left cmc to the switch
+   junctions' gmin, about 1.07 V at ff, and the first cycles pulled the outputs
+   down, so x1 was held at only +0.52 V and the staircase spanned -0.888 to
+   +0.521 V, which the measurement refused. The bench now starts from
+   operating-point aids that fade out between 0.1 and 1.1 ns (the summing
+   nodes driven for x1 = +0.75 V, cmc for a 0.8 V output common mode), with the
+   time axis shifted so that t = 0 lies in ph2. At ff the walk then spans
+   +0.737 to -0.673 V with a least gain of 64.69 dB (``signoff sim … int1_gain
+   --corner ff_085C_1v98 -j 1 --samples 0``, schematic).
+
+Common-mode check of the gain staircase
+   A record was first refused when the output common mode moved by more than
+   a set amount over the whole walk, to catch a walk that starts before the
+   common-mode loop has settled. At ff every run was refused (2.6 to 3.6 mV),
+   and holding x1 for 20 cycles instead of 4 left the same profile, 0.8026 V
+   at the top, 0.8051 V near x1 = -0.27 V and 0.8043 V at the bottom, so the
+   movement follows x1 and is cmfb1's own. The check now compares the two
+   held rows at the start alone and refuses a change of more than 0.5 mV there
+   (0.047 to 0.077 mV at the three corners, schematic).
+
+Time of the rewritten gain staircase
+   With int1_drive's phase buffers and DAC decode in the bench, one
+   ``int1_gain`` run took 87 s at tt (schematic, reltol = 1e-5), against the
+   45 s that the review allowed. The bench now drives int1's switch gates
+   itself, with y high and code 0, so every DAC group takes p2db, p2d and p1d.
+   A run takes 13 to 19 s on the schematic. Over the walk at tt the step gains
+   of the two forms agree within 0.08 dB.
+
+Span of the rewritten gain staircase
+   The first 30-sample run of the rewritten ``int1_gain`` at ss_n40C_1v62
+   lost samples 7, 26 and 29. The held x1 differs between samples, +0.72 to
+   +0.80 V, and 15 steps of about 0.099 V took the three highest starts only to
+   -0.584, -0.587 and -0.597 V, which the measurement refuses as short of the
+   -0.6 V end. The walk is now 17 steps. Over the same 30 samples it ends
+   between -0.782 and -0.896 V, every sample gives a figure, and the least
+   gain is 67.894 to 72.254 dB, lowest at sample 13 (``signoff sim
+   signoff/vestrim.toml int1_gain --corner ss_n40C_1v62 -j 2``, schematic).
+   The two extra cycles cost about 8% of a run.
+
+Comparator bisection against the ramp
+   The first bisection in ``comp_offset`` preset the output latch and then
+   applied the trial level at once. At ss over three samples, one trip point
+   of six came 0.2 mV off the 425-clock ramp's (trip_low of sample 3, +1.7 mV
+   against +1.8998 mV). Each test now passes through the nearest level already
+   known to decide the same way before it applies the trial level, which is
+   the history that a slow ramp gives. That brought sample 3 to +1.9 mV, but
+   the trip_high of sample 2 then came 0.2 mV off (-1.5 mV against -1.6998
+   mV), so one trip point of six still differs by one grid step. That is the
+   solver's own resolution found earlier (Gear at reltol = 1e-4 against
+   reltol = 1e-6), so it was left. A run takes about 4.7 s against 22 s for the
+   ramp (schematic, ``signoff sim … comp_offset --corner ss_n40C_1v62
+   --samples 3``).
+
+Common-mode loops
+-----------------
+
+Each OTA's common-mode loop runs from cmc through the common-mode sinks, the
+fold nodes and the outputs to the CMFB's sense capacitors and back to cmc.
+``cm1_ac`` and ``cm2_ac`` break it at cmc, between the OTA's sinks (cmcamp)
+and the node of the sense capacitors (cmcfb), with a series voltage source and
+a shunt current source, and ``measure/cmloop.py`` combines the two injection
+ratios by Middlebrook's method. Each deck holds two copies of the integrator.
+In the ph2 copy Cs1 and Cdac1 sit on the summing nodes and the CMFB senses the
+outputs. In the ph1 copy Ci1 alone sits on the summing nodes, int2's sampling
+network loads the outputs (int2's comparator input for ``cm2_ac``) and the
+CMFB refreshes its capacitors. Each copy has its own bias cell, and ota1's
+and cmfb1's wire loads, which the drawn int1 carries in its extraction, are
+put back by flat name. The operating point comes from 1e12 ohm feedback on the
+summing nodes and from a servo that reaches cmc through a 1e12 H inductor, so
+neither acts in the sweep from 10 Hz to 10 GHz. The figures are from the
+schematic.
+
+The measurement was checked against loops with a known answer. The pytest
+case ``test_cm_bench_lines_on_a_known_loop`` takes the injection sources and
+the control section out of each deck and runs them in ngspice around
+``tests/cases/known_cm_loop.sp``, two ideal loops whose gain is known in
+closed form: an inverting 1 mS transconductor into 1 Mohm and 1 pF, a second
+pole at 159 MHz and 100 fF onto the break, with 50 fF on either side of it.
+The ph1 copy has 0.4 pF at the output and its second pole at 80 MHz. The
+break sees three times the capacitance on one side as on the other, so a
+single injection would misread the loop. The case holds each figure to 1% in
+frequency and 0.5 degree in phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Known loop
+     - Closed form
+     - ``cm1_ac`` and ``cm2_ac`` lines
+   * - ph2
+     - 72.43 MHz, 65.66 degrees
+     - 72.41 MHz, 65.65 degrees
+   * - ph1
+     - 113.92 MHz, 35.14 degrees
+     - 113.90 MHz, 35.15 degrees
+
+With either injection reversed in a copy of the deck, the post refuses the
+record because the loop gain starts at 180 degrees.
+
+Both loops keep more than 85 degrees in both states at every corner. The
+ph1 state crosses at about three times the frequency of the ph2 state. Made
+by ``signoff sim signoff/vestrim.toml cm1_ac cm2_ac --corner
+tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 1 --samples 0`` (schematic, 12.6 s
+of CPU time for the six runs). The output common mode at the operating point
+is 0.800 V for ``cm1_ac`` and 0.798 to 0.799 V for ``cm2_ac``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Corner
+     - ph2 unity gain (MHz)
+     - ph2 margin (deg)
+     - ph1 unity gain (MHz)
+     - ph1 margin (deg)
+   * - cm1
+     - tt_027C_1v80
+     - 5.78
+     - 89.9
+     - 17.59
+     - 86.2
+   * - cm1
+     - ss_n40C_1v62
+     - 5.77
+     - 93.1
+     - 17.24
+     - 85.6
+   * - cm1
+     - ff_085C_1v98
+     - 6.00
+     - 89.3
+     - 15.91
+     - 86.1
+   * - cm2
+     - tt_027C_1v80
+     - 6.05
+     - 90.5
+     - 15.77
+     - 89.2
+   * - cm2
+     - ss_n40C_1v62
+     - 6.04
+     - 92.3
+     - 16.90
+     - 87.5
+   * - cm2
+     - ff_085C_1v98
+     - 6.11
+     - 90.5
+     - 14.33
+     - 89.5
+
+The project rows cm1_pm and cm2_pm hold the lesser margin of the two states
+at 60 degrees.
+
+Bias feeding of the block benches
+---------------------------------
+
+``ota1_ac``, ``ota2_ac``, ``ota1_offset`` and the common-mode benches take
+their bias from the bias cell, one cell for each OTA copy, in place of an
+ideal sink of 10 uA (ota1) or 5 uA (ota2). The output of each bias cell that
+the bench does not use ends on VDD. In the same change ota1's and cmfb1's wire
+loads, which left those cells when int1 was drawn, were put back by flat name.
+Three forms separate the two changes:
+
+* before: ideal sinks and no wire loads, the decks of commit acac019;
+* wire loads: the present decks with ideal sinks in place of the bias cells;
+* after: the present decks.
+
+The first two ran as extra benches of a scratch configuration that includes
+signoff/vestrim.toml (``signoff sim … --corner
+tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 1``), the third as ``signoff sim
+signoff/vestrim.toml ota1_ac ota2_ac --corner
+tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 1 --samples 0`` and ``signoff sim
+signoff/vestrim.toml ota1_offset -j 1``. All are schematic. The before figures
+equal those of the earlier runs of the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - Wire loads
+     - After
+   * - ota1 bias current (uA)
+     - tt / ss / ff
+     - 10 / 10 / 10
+     - 10 / 10 / 10
+     - 10.02 / 9.82 / 10.69
+   * - ota1 unity gain, ph2 (MHz)
+     - tt / ss / ff
+     - 30.38 / 30.65 / 32.44
+     - 30.28 / 30.56 / 32.31
+     - 30.32 / 30.09 / 34.19
+   * - ota1 margin, ph2 (deg)
+     - tt / ss / ff
+     - 90.67 / 97.64 / 88.71
+     - 90.56 / 97.51 / 88.59
+     - 90.57 / 97.34 / 88.80
+   * - ota1 margin, ph1 (deg)
+     - tt / ss / ff
+     - 80.29 / 89.82 / 79.38
+     - 80.09 / 89.46 / 79.18
+     - 80.09 / 89.31 / 79.28
+   * - ota1 tail margin (mV)
+     - tt / ss / ff
+     - 402.5 / 109.4 / 689.7
+     - 402.5 / 109.4 / 689.7
+     - 402.3 / 111.6 / 679.2
+   * - ota1 DC loop gain (dB)
+     - tt / ss / ff
+     - 70.08 / 72.08 / 67.43
+     - 70.08 / 72.08 / 67.43
+     - 70.08 / 72.09 / 67.43
+   * - ota2 bias current (uA)
+     - tt / ss / ff
+     - 5 / 5 / 5
+     - 5 / 5 / 5
+     - 5.07 / 4.97 / 5.41
+   * - ota2 unity gain, ph2 (MHz)
+     - tt / ss / ff
+     - 28.49 / 27.41 / 31.25
+     - 28.49 / 27.41 / 31.25
+     - 28.77 / 27.31 / 33.07
+   * - ota2 margin, ph2 (deg)
+     - tt / ss / ff
+     - 89.58 / 95.31 / 87.92
+     - 89.58 / 95.31 / 87.92
+     - 89.63 / 95.27 / 88.22
+   * - ota2 margin, ph1 (deg)
+     - tt / ss / ff
+     - 74.83 / 75.23 / 74.07
+     - 74.83 / 75.23 / 74.07
+     - 74.91 / 75.21 / 74.55
+   * - ota2 tail margin (mV)
+     - tt / ss / ff
+     - 453.2 / 163.7 / 735.3
+     - 453.2 / 163.7 / 735.3
+     - 451.8 / 164.1 / 726.7
+   * - ota1 offset, mean ± 3 sigma of 30 samples (mV)
+     - tt
+     - -5.03 to +5.35
+     - -5.03 to +5.35
+     - -5.94 to +5.71
+   * - the same
+     - ss
+     - -4.95 to +5.26
+     - -4.95 to +5.26
+     - -5.85 to +5.63
+   * - the same
+     - ff
+     - -5.07 to +5.39
+     - -5.07 to +5.39
+     - -5.95 to +5.72
+
+The bias cell moves ota1's current by -2% at ss and +7% at ff, and the
+unity-gain frequency follows it. The wire loads take about 0.1 degree off
+ota1's margins. No row moves by more than 2 degrees or 11 mV.
+
+The offset rows need care. The offset sigma is 1.73 mV before and 1.94 mV
+after (tt), but the samples of the two runs are not the same draws of ota1:
+sample by sample the two offsets are uncorrelated (correlation -0.01), because
+the bias cell's devices join the mismatch draw. A sigma from 30 samples has a
+spread of about 13%, so the two runs do not show that the bias cell adds to
+the offset. The row holds with 3 mV to spare either way.
+
+Settling of the first integrator in the loop
+--------------------------------------------
+
+``loop_dc`` and ``loop_trim`` print, over the 256 counted cycles, the largest
+and the median differential excursion of int1's summing nodes in ph2, the
+lowest and highest single summing node, the range of the two output nodes,
+and the largest differential summing-node voltage just before ph2 falls
+(192.0 ns into the cycle) and just before ph1 falls (93.0 ns). The end-of-phase
+figures still carry the static error x1/A of the OTA's finite gain, about 0.2
+mV at x1 = 0.5 V. The model's slew-limited settling term takes them from these
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Excursion max / median (V)
+     - Summing node low / high (V)
+     - Output nodes (V)
+     - End of ph2 / ph1 (mV)
+   * - ``loop_dc`` tt_027C_1v80
+     - schematic
+     - 0.639 / 0.329
+     - -0.129 / 0.511
+     - 0.408 to 1.192
+     - 0.125 / 0.105
+   * - ``loop_dc`` ss_n40C_1v62
+     - schematic
+     - 0.726 / 0.509
+     - -0.163 / 0.579
+     - 0.362 to 1.327
+     - 0.454 / 0.082
+   * - ``loop_dc`` ff_085C_1v98
+     - schematic
+     - 0.630 / 0.329
+     - -0.122 / 0.509
+     - 0.424 to 1.188
+     - 0.170 / 0.134
+   * - ``loop_trim`` tt, code +31
+     - schematic
+     - 0.505 / 0.458
+     - -0.066 / 0.444
+     - 0.408 to 1.188
+     - 0.159 / 0.086
+   * - ``loop_trim`` tt, code -31
+     - schematic
+     - 0.768 / 0.200
+     - -0.195 / 0.575
+     - 0.411 to 1.184
+     - 0.177 / 0.125
+   * - ``loop_dc`` tt_027C_1v80
+     - int1 extracted
+     - 0.483 / 0.246
+     - -0.053 / 0.432
+     - 0.476 to 1.122
+     - 0.355 / 0.137
+   * - ``loop_dc`` ss_n40C_1v62
+     - int1 extracted
+     - 0.556 / 0.376
+     - -0.090 / 0.489
+     - 0.441 to 1.232
+     - 1.304 / 0.111
+   * - ``loop_dc`` ff_085C_1v98
+     - int1 extracted
+     - 0.459 / 0.238
+     - -0.041 / 0.421
+     - 0.482 to 1.132
+     - 0.202 / 0.183
+   * - ``loop_trim`` tt, code +31
+     - int1 extracted
+     - 0.387 / 0.333
+     - -0.004 / 0.385
+     - 0.482 to 1.100
+     - 0.154 / 0.097
+   * - ``loop_trim`` tt, code -31
+     - int1 extracted
+     - 0.570 / 0.153
+     - -0.103 / 0.473
+     - 0.488 to 1.120
+     - 0.982 / 0.153
+
+The schematic rows are from ``signoff sim signoff/vestrim.toml loop_dc
+--corner CORNER -j 1 --samples 0`` and ``signoff sim signoff/vestrim.toml
+loop_trim --corner tt_027C_1v80 -j 1 --samples 0`` before int1 took its
+layout key. The extracted rows are from the same commands with int1 drawn
+(``make layout``, ``-j 2`` for two runs at once), where every other cell stays
+schematic. The bitstream means
+are 0.2969 (schematic, every corner), 0.3047, 0.2969 and 0.3047 (extracted,
+tt, ss and ff), and 0.0391 and 0.5547 for codes +31 and -31 (extracted), so
+every loop row holds.
+
+On the extracted int1 the summing nodes jump less, because the extraction
+adds capacitance to them, and they settle more slowly. At ss the largest
+steps of x1 (+0.26 V, y = -1 at +0.3 FS) leave 1.29 to 1.30 mV on the summing
+nodes at the end of ph2, against 0.45 mV on the schematic, and 90 of the 256
+cycles end above 0.5 mV. The median cycle ends at 0.032 mV. At tt with code -31
+the largest step (+0.31 V) leaves 0.98 mV, and x1 is still moving by 0.5 mV in
+the last 3 ns of ph2. The settling term of the model must therefore come from
+the extracted runs, and the worst step's error grows with the step.
+
+Bench CPU time on the unit-plate circuit and the drawn int1
+-----------------------------------------------------------
+
+CPU time of one run, one ngspice thread a run, from ``/usr/bin/time`` around
+``signoff sim`` (user time over the number of runs) or, where several benches
+shared one command, from the time between a run's deck and the end of its log.
+The machine ran other simulations at the same time, with a load of 1 to 4 on
+its 8 cores, and a run's CPU time moved by up to a third with that load (for
+example ``loop_dc`` at tt on the extracted int1 took 382 s in one run and 513 s
+in another). Every command is ``signoff sim signoff/vestrim.toml BENCH
+--corner CORNER -j 1 --samples 0`` unless the row says otherwise. In the
+extracted rows int1 is the drawn core and every other cell is schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Run
+     - Time a run
+   * - ``loop_dc``
+     - schematic
+     - tt, ss and ff, one corner a command
+     - 251, 281 and 256 s
+   * - ``loop_dc``
+     - int1 extracted
+     - tt (three benches with ``-j 2``), then ss and ff (``-j 2``)
+     - 513, 694 and 576 s
+   * - ``loop_dc``
+     - int1 extracted
+     - the four crossings (``make crossings``)
+     - 442 to 563 s
+   * - ``loop_trim``, codes +31 and -31
+     - schematic
+     - tt
+     - 257 s
+   * - ``loop_trim``, codes +31 and -31
+     - int1 extracted
+     - tt, ``-j 2``
+     - 532 s
+   * - ``int1_gain``
+     - schematic
+     - tt, ss and ff
+     - 18 to 19 s
+   * - ``int1_gain``, 30 samples
+     - schematic
+     - ss_n40C_1v62, ``-j 2``
+     - 18.6 s
+   * - ``int1_gain``
+     - int1 extracted
+     - tt and the four crossings
+     - 46 to 52 s
+   * - ``trim_weights``
+     - schematic
+     - tt and ff_085C_1v62 (``signoff sim benches/crossings.toml … --schematic
+       -j 2``)
+     - 78 and 82 s
+   * - ``trim_weights``
+     - int1 extracted
+     - tt and the four crossings
+     - 118 to 189 s
+   * - ``comp_offset``, 30 samples at three corners
+     - schematic
+     - ``signoff sim signoff/vestrim.toml comp_offset -j 1``
+     - 4.6 s
+   * - ``cm1_ac`` and ``cm2_ac``
+     - schematic
+     - tt, ss and ff
+     - about 2 s
+   * - ``ota1_ac`` and ``ota2_ac``
+     - schematic
+     - tt, ss and ff
+     - about 1.5 s
+   * - ``ota1_offset``, 30 samples at three corners
+     - schematic
+     - ``signoff sim signoff/vestrim.toml ota1_offset -j 1``
+     - 0.4 s
+
+KLU and a step bound of 4 ns in place of Sparse at 2 ns took a quarter off the
+whole-loop benches. On a 64-cycle form of the loop at tt the three settings
+took 78, 67 and 58 s (Sparse at 2 ns, Sparse at 4 ns, KLU at 4 ns), with the
+same bits and x1 within 45 uV. The drawn int1 makes the loop benches 1.5 to
+2.5 times longer, because its extraction adds about 3,300 lines of parasitic
+capacitance to the netlist.
+
+Every long bench keeps a time-out of at least twice its longest measured run:
+``loop_dc`` and ``loop_trim`` 40 minutes against 694 and 532 s, ``int1_gain``
+and ``trim_weights`` 20 minutes against 52 and 189 s. The others keep
+signoff's default of 30 minutes against a few seconds.
+
+Crossings
+---------
+
+``make crossings`` runs the blocks' benches at the four crossings of
+``benches/crossings.toml``: slow and cold at the high supply
+(ss_n40C_1v98), fast and hot at the low supply (ff_085C_1v62), and the
+passives against the transistors (ss_n40C_1v62_rclow, ff_085C_1v98_rchigh).
+Mismatch is off except in ``comp_offset``, which takes three samples. Each run
+has one thread, two run at once, and the results go to build/crossings. The
+run below took 2,952 s of CPU time and 25 minutes on the machine. int1 is the
+drawn core in every bench that instantiates it, and every other cell is
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v98
+     - ff_085C_1v62
+     - ss_n40C_1v62_rclow
+     - ff_085C_1v98_rchigh
+   * - ``loop_dc`` mean error (FS), limit 0.03
+     - 0.0031
+     - 0.0047
+     - 0.0031
+     - 0.0031
+   * - ``loop_dc`` power (mW)
+     - 0.337
+     - 0.286
+     - 0.253
+     - 0.390
+   * - ``loop_dc`` excursion max / median (V)
+     - 0.487 / 0.240
+     - 0.463 / 0.259
+     - 0.481 / 0.320
+     - 0.518 / 0.268
+   * - ``loop_dc`` summing node low / high (V)
+     - -0.076 / 0.429
+     - -0.038 / 0.427
+     - -0.061 / 0.444
+     - -0.067 / 0.452
+   * - ``loop_dc`` output nodes (V)
+     - 0.455 to 1.109
+     - 0.489 to 1.147
+     - 0.462 to 1.198
+     - 0.480 to 1.127
+   * - ``loop_dc`` end of ph2 / ph1 (mV)
+     - 0.434 / 0.097
+     - 0.258 / 0.189
+     - 0.141 / 0.111
+     - 1.471 / 0.166
+   * - ``int1_gain`` least gain (dB), at x1 (V)
+     - 71.05 at +0.60
+     - **58.71 at +0.59**
+     - 68.86 at -0.08
+     - 64.62 at +0.60
+   * - ``trim_weights`` largest error (units), limit 0.3
+     - 0.034
+     - 0.054
+     - 0.086
+     - 0.067
+   * - ota1 margin ph2 / ph1 (deg), limit 60
+     - 92.6 / 80.0
+     - 90.0 / 80.2
+     - 94.6 / 84.5
+     - 90.6 / 81.4
+   * - ota1 unity gain (MHz), bias (uA)
+     - 31.5, 10.21
+     - 33.1, 10.42
+     - 43.0, 9.82
+     - 23.8, 10.69
+   * - ota1 tail margin (mV), limit 50
+     - 468.8
+     - 320.6
+     - 111.6
+     - 679.2
+   * - ota2 margin ph2 / ph1 (deg), limit 60
+     - 90.2 / 74.8
+     - 89.5 / 74.7
+     - 92.5 / 73.5
+     - 90.0 / 76.3
+   * - ota2 tail margin (mV), limit 50
+     - 516.3
+     - 374.0
+     - 164.1
+     - 726.7
+   * - cm1 margin ph2 / ph1 (deg), limit 60
+     - 90.1 / 86.0
+     - 90.1 / 86.7
+     - 93.0 / 84.4
+     - 89.6 / 86.0
+   * - cm2 margin ph2 / ph1 (deg), limit 60
+     - 90.3 / 88.3
+     - 91.3 / 90.6
+     - 92.6 / 89.7
+     - 90.3 / 88.4
+   * - bias start-up current (uA), limit 20
+     - 148.7
+     - 153.3
+     - 140.0
+     - 159.9
+   * - bias settling, 0.1 us / 10 us ramp (us), limit 5
+     - 1.68 / 1.36
+     - 1.63 / 0.56
+     - 1.37 / 1.10
+     - 1.57 / 1.26
+   * - comparator trip points, 3 samples (mV)
+     - -2.3 to +1.9
+     - -1.7 to +1.7
+     - -1.9 to +2.1
+     - -2.1 to +1.7
+   * - comparator delay (ns)
+     - 1.14 to 1.17
+     - 0.97 to 0.99
+     - 1.53 to 1.60
+     - 0.78 to 0.79
+
+Every row of the project holds at every crossing, but the first integrator
+misses the specification's 60 dB gain limit at ff_085C_1v62. That row is
+binding at ss, -40 C, 1.62 V only, and the same bench gives 68.86 dB there
+with the low passives (ss_n40C_1v62_rclow). At ff,
+85 C, 1.62 V the gain falls at both ends of the swing (58.71 dB centred at
++0.594 V, 58.90 dB at -0.605 V, 67.6 dB mid-swing). The schematic gives 61.03
+dB at the same crossing (``signoff sim benches/crossings.toml int1_gain
+--corner ff_085C_1v62 --schematic -j 2 --samples 0``), so the extraction takes
+about 2.3 dB there, as it takes 0.9 dB at tt (67.87 against 68.80 dB). On the
+extracted int1 the output common mode also follows x1 by about 20 mV over the
+walk (0.799 to 0.820 V at ff_085C_1v62, 0.799 to 0.817 V at tt), against about
+1 mV on the schematic. The causes were not looked into. The case is listed as
+a miss. It needs a change of ota1 or of the drawn int1, and the loop's mean at
+that crossing still holds (0.0047 FS).
+
+The end-of-ph2 error at ff_085C_1v98_rchigh, 1.47 mV, is the largest of all
+the runs, like that of ss_n40C_1v62 (1.30 mV), and comes from the same largest
+steps. The high capacitance corner also brings ota1's unity-gain frequency
+down to 23.8 MHz and the low one up to 43.0 MHz, with the margins above 79
+degrees in both.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before the circuits were built, each time from the
 specification and the plan alone, by working concrete cases through it. No
-circuit was simulated in either review. The tables below keep each finding,
+circuit was simulated in either review. A third review read the first whole
+circuit together with the plan for the corners, the layout, the model and the
+trim logic. The tables below keep each finding,
 its failing case, its severity, the fix, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the row says so and
 the item stands on the pending list (``signoff/pending``).
@@ -154,3 +156,101 @@ part is not built yet.
        be stable in a run at ss, -40 C, 1.62 V.
      - ``bias_startup`` at a 10 ms ramp at every corner, held to the same
        20 uA by the row ``bias_start_current_slow``.
+
+Third review
+------------
+
+The landed circuit was read as netlists and benches, its CI run was repeated
+on a clean clone, and loop_dc was rerun at ss_n40C_1v62 with the summing nodes
+saved. The plan for the corners, the drawn int1, the model and the trim logic
+was then read against the built circuit. Each finding below was worked as a
+concrete case; the runs named beside it are recorded in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - No bench broke either common-mode loop. ota1_ac and ota2_ac set cmc
+       through a 1e12 ohm servo, so cmfb1 or cmfb2 with its OTA could ring
+       in one switch state and no row would show it.
+     - serious
+     - ``cm1_ac`` and ``cm2_ac`` break each loop at cmc with voltage and
+       current injection, the OTA in its integrator network and the
+       switches held in the PH1 state and again in the PH2 state.
+     - The project rows ``cm1_pm`` and ``cm2_pm`` (at least 60 degrees in
+       both states) at every corner. No circuit change was needed.
+   * - 2
+     - ota1_ac, ota2_ac and ota1_offset took an ideal 10 uA, while the bias
+       block's current moves over the corners with a mismatch sigma of
+       about 9%.
+     - minor
+     - The block benches and the common-mode benches are fed from the bias
+       cell.
+     - The same benches; figures before and after in the design notes.
+   * - 3
+     - int1.spice held 1,920 copied unit lines of MIM and int2.spice 200,
+       which cannot be reviewed by reading.
+     - minor
+     - One instance a capacitor group with ``m=k mult=k``, so that each
+       group draws the mismatch of its own total.
+     - ``loop_dc``, ``trim_weights`` and ``int1_gain`` at tt before and
+       after: the same 256 bits and mean, worst trim bit 0.0124 and 0.0117
+       units, the same least gain.
+   * - 4
+     - At ss, -40 C, 1.62 V the summing nodes of int1 jump by about 0.5 V
+       differential at the start of PH2, one node goes below ground and the
+       other near the pair's headroom, so the settling is slew-limited and
+       signal dependent. Every row still holds.
+     - minor
+     - Recorded, to be carried into the model's settling term.
+     - ``loop_dc`` prints the largest and median excursion, each node's
+       extremes and the end-of-phase errors at every corner; the model's
+       settling term is pending with the model.
+   * - 5
+     - CI took about 130 CPU minutes on the schematic, and the drawn int1's
+       checks, the model benches and more faults would take it near 300.
+       ``signoff run -j 8`` on a 2-core machine shares two cores among
+       eight runs, so a 560 s loop run passes its 40-minute time-out, which
+       fails the check.
+     - serious
+     - The job count comes from ``nproc``; int1_gain is loaded by int2's
+       sampling network alone, comp_offset bisects, and the loop benches
+       run faster; every long bench's time-out is at least twice its
+       measured CPU time.
+     - ``.ci/run`` prints the summed CPU time of every CI run; each bench's
+       time is in the design notes.
+   * - 6
+     - bootstrap, cmfb1 and ota1 carried ideal ``cwire_*`` capacitors, which
+       LVS of the drawn int1 refuses, while deleting them would strip the
+       wire loads from the benches that simulate those cells alone.
+     - serious
+     - Every cell inside the drawn int1 lost its wire loads; ota1_ac,
+       cm1_ac and ota1_offset put them back by flat name.
+     - ``signoff run signoff/int1.toml``, item lvs.
+   * - 7
+     - A planted layout fault of a clock wire across a summing node cannot
+       be caught: the summing nodes are virtual grounds in both phases, so
+       the charge injected at one edge is taken back at the next. A bench
+       under a layout fault can also reach only nets labelled in int1's top
+       cell.
+     - serious
+     - The planted fault brings the 16-unit groups' feeds under their
+       top-plate spines, which adds to the groups' weights. sum_p, sum_n,
+       top_p, top_n, bottom_p, bottom_n and cmc are labelled in the top cell.
+     - The fault ``dac16_under_top_spines`` on ``trim_weight`` with the
+       extracted int1.
+   * - 8
+     - START passes two flip-flops, so DONE stays high from an earlier search
+       or LOAD for up to three clocks after START rises, and a tester that
+       polls DONE at once reads the old code.
+     - serious
+     - The tester procedure waits for DONE to fall and then rise, within
+       6,240 cycles plus the synchroniser's delay.
+     - A logic testbench case (LOAD, then START). Not built yet: it comes
+       with the trim logic (``trim_logic`` on the pending list).

@@ -81,7 +81,9 @@ class Drawing:
         """Cuts and landing metal from `lower` up to `upper` over the box (x0, y0, x1, y1).
 
         The box is the inner area that every metal covers; each metal is grown by its
-        enclosure, so the box must hold at least one cut of every level."""
+        enclosure, so the box must hold at least one cut of every level. A single cut
+        leaves met3 and met4 pads under their least area, so such a stack must land
+        on a wire of those layers."""
         start, stop = METALS.index(lower), METALS.index(upper)
         for level in range(start, stop):
             metal = METALS[level]

@@ -1,5 +1,6 @@
 """Reading the plain number tables that the decks write with echo."""
 
+import math
 import os
 import pathlib
 
@@ -27,16 +28,24 @@ def _lines(path):
             yield number, line.split()
 
 
+def _number(path, number, field):
+    """A finite float; ngspice writes nan or inf where a vector divides by zero."""
+    try:
+        value = float(field)
+    except ValueError as error:
+        raise RecordError(f"{path}:{number}: {error}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{path}:{number}: {field} is not a finite number")
+    return value
+
+
 def read_table(path, columns, rows=None):
-    """Rows of exactly `columns` numbers; with `rows`, exactly that many rows."""
+    """Rows of exactly `columns` finite numbers; with `rows`, exactly that many rows."""
     table = []
     for number, fields in _lines(path):
         if len(fields) != columns:
             raise RecordError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError as error:
-            raise RecordError(f"{path}:{number}: {error}") from None
+        table.append([_number(path, number, field) for field in fields])
     if not table:
         raise RecordError(f"{path} is empty")
     if rows is not None and len(table) != rows:
@@ -50,10 +59,7 @@ def read_settings(path, names):
     for number, fields in _lines(path):
         if len(fields) != 2:
             raise RecordError(f"{path}:{number}: expected a name and a value")
-        try:
-            settings[fields[0]] = float(fields[1])
-        except ValueError as error:
-            raise RecordError(f"{path}:{number}: {error}") from None
+        settings[fields[0]] = _number(path, number, fields[1])
     missing = [name for name in names if name not in settings]
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")

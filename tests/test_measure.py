@@ -1,8 +1,12 @@
+import cmath
 import math
+import pathlib
+import shutil
+import subprocess
 
 import pytest
 
-from measure import bitstream, loopgain, records, staircase, trim
+from measure import bitstream, cmloop, loop, loopgain, records, settling, staircase, trim
 
 
 def write_loop(folder, ones, input_fs=0.3, trim_code=0, vdd=1.8, count=256, first=32):
@@ -85,6 +89,16 @@ def test_missing_folder_fails(tmp_path):
         bitstream.main(["bitstream", str(tmp_path / "absent")])
 
 
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf"])
+def test_tables_refuse_values_that_are_not_finite(tmp_path, value):
+    (tmp_path / "table.txt").write_text(f"1 2\n3 {value}\n")
+    with pytest.raises(records.RecordError):
+        records.read_table(tmp_path / "table.txt", 2)
+    (tmp_path / "settings.txt").write_text(f"vdd {value}\n")
+    with pytest.raises(records.RecordError):
+        records.read_settings(tmp_path / "settings.txt", ["vdd"])
+
+
 # staircase gain
 
 def staircase_points(gains, step=0.05, start=-0.65):
@@ -124,17 +138,64 @@ def test_least_gain_ignores_steps_past_the_swing():
     assert gain == pytest.approx(1000.0)
 
 
+def write_staircase(folder, x1, error, common=None, held=(0.0, 0.0)):
+    """staircase.txt with two held rows first, whose x1 and common mode move by `held`."""
+    x1 = [x1[0] - held[0]] + list(x1)
+    error = [error[0]] + list(error)
+    common = common or [0.8] * (len(x1) - 1)
+    common = [common[0] - held[1]] + list(common)
+    rows = (f"{k} {a} {b} {c}" for k, (a, b, c) in enumerate(zip(x1, error, common)))
+    (folder / "staircase.txt").write_text("\n".join(rows) + "\n")
+
+
 def test_staircase_figures(tmp_path, capsys):
     x1, error = staircase_points([1000.0] * 26)
-    (tmp_path / "staircase.txt").write_text("\n".join(f"{k} {a} {b}" for k, (a, b) in enumerate(zip(x1, error))))
+    write_staircase(tmp_path, x1, error, held=(1e-4, 0.2e-3))
     staircase.main(["staircase", str(tmp_path)])
     result = figures(capsys)
     assert result["dc_gain_db"] == pytest.approx(60.0, abs=1e-3)
+    assert result["held_common_drift_mv"] == pytest.approx(0.2, abs=1e-6)
 
 
 def test_staircase_short_of_the_swing_fails(tmp_path):
     x1, error = staircase_points([1000.0] * 20, start=-0.5)
+    write_staircase(tmp_path, x1, error)
+    with pytest.raises(records.RecordError):
+        staircase.main(["staircase", str(tmp_path)])
+
+
+@pytest.mark.parametrize("held", [(0.0, 0.6e-3), (0.0, -0.6e-3), (0.02, 0.0), (-0.02, 0.0)])
+def test_staircase_refuses_a_start_that_still_moves(tmp_path, held):
+    x1, error = staircase_points([1000.0] * 26)
+    write_staircase(tmp_path, x1, error, held=held)
+    with pytest.raises(records.RecordError):
+        staircase.main(["staircase", str(tmp_path)])
+
+
+def test_staircase_refuses_three_columns(tmp_path):
+    x1, error = staircase_points([1000.0] * 26)
     (tmp_path / "staircase.txt").write_text("\n".join(f"{k} {a} {b}" for k, (a, b) in enumerate(zip(x1, error))))
+    with pytest.raises(records.RecordError):
+        staircase.main(["staircase", str(tmp_path)])
+
+
+def test_staircase_reads_the_gain_of_either_sign_of_error():
+    x1, error = staircase_points([2000.0] * 26)
+    gain, _ = staircase.least_gain(x1, [-value for value in error])
+    assert gain == pytest.approx(2000.0)
+
+
+def test_staircase_refuses_a_garbled_or_missing_table(tmp_path):
+    x1, error = staircase_points([1000.0] * 26)
+    write_staircase(tmp_path, x1, error)
+    lines = (tmp_path / "staircase.txt").read_text().splitlines()
+    fields = lines[7].split()
+    fields[2] = "nan"
+    lines[7] = " ".join(fields)
+    (tmp_path / "staircase.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(records.RecordError):
+        staircase.main(["staircase", str(tmp_path)])
+    (tmp_path / "staircase.txt").unlink()
     with pytest.raises(records.RecordError):
         staircase.main(["staircase", str(tmp_path)])
 
@@ -258,3 +319,291 @@ def test_loop_gain_refuses_a_short_row(tmp_path):
     (tmp_path / "loopgain.txt").write_text("10 70 10 0 10 72\n")
     with pytest.raises(records.RecordError):
         loopgain.main(["loopgain", str(tmp_path)])
+
+
+# common-mode loop gain
+
+def middlebrook_ratios(loop, ratio):
+    """tv and ti of a break point whose y side has `ratio` times the impedance of its x side.
+
+    `loop` is the unloaded gain from x back to the y side's source; the loaded loop gain is
+    loop / (1 + ratio).
+    """
+    return loop + ratio, (1 + loop) / ratio
+
+
+def test_middlebrook_undoes_the_loading():
+    loop = 200 / (1 + 1j * 3.0)
+    ratio = 0.5 + 0.3j
+    tv, ti = middlebrook_ratios(loop, ratio)
+    assert cmloop.loop_gain(tv, ti) == pytest.approx(loop / (1 + ratio))
+    assert abs(tv - loop / (1 + ratio)) > 0.1
+
+
+def cm_table(first_pole=(1e4, 1e4), second_pole=(60e6, 60e6), dc_gain=(3000.0, 3000.0), ratio=0.4, sign=1):
+    """Rows of cmloop.txt for two-pole loops of the ph2 and ph1 states behind a loaded break."""
+    rows = []
+    for k in range(181):
+        f = 10 ** (1 + k / 20)
+        row = []
+        for state in range(2):
+            unloaded = sign * dc_gain[state] * (1 + ratio) / ((1 + 1j * f / first_pole[state]) * (1 + 1j * f / second_pole[state]))
+            tv, ti = middlebrook_ratios(unloaded, ratio)
+            for value in (tv.real, tv.imag, ti.real, ti.imag):
+                row += [f, value]
+        rows.append(row)
+    return rows
+
+
+def write_cm(folder, rows):
+    (folder / "cmloop.txt").write_text("".join(" ".join(f"{v:.12g}" for v in row) + "\n" for row in rows))
+
+
+def test_cm_loop_figures(tmp_path, capsys):
+    write_cm(tmp_path, cm_table(second_pole=(1e15, 30e6)))
+    assert cmloop.main(["cmloop", str(tmp_path)]) == 0
+    result = figures(capsys)
+    expected = math.sqrt((-(30e6 ** 2) + math.sqrt(30e6 ** 4 + 4 * (3e7 * 30e6) ** 2)) / 2)
+    assert result["unity_gain_ph2_mhz"] == pytest.approx(30, rel=0.01)
+    assert result["phase_margin_ph2_deg"] == pytest.approx(90, abs=0.2)
+    assert result["unity_gain_ph1_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
+    assert result["phase_margin_ph1_deg"] == pytest.approx(90 - math.degrees(math.atan(expected / 30e6)), abs=0.3)
+    assert result["phase_margin_deg"] == result["phase_margin_ph1_deg"]
+
+
+def test_cm_loop_takes_the_worse_state_in_either_order(tmp_path, capsys):
+    for poles, worse in (((20e6, 80e6), "ph2"), ((80e6, 20e6), "ph1")):
+        write_cm(tmp_path, cm_table(second_pole=poles))
+        cmloop.main(["cmloop", str(tmp_path)])
+        result = figures(capsys)
+        assert result["phase_margin_deg"] == result[f"phase_margin_{worse}_deg"]
+        assert result["phase_margin_ph2_deg"] != pytest.approx(result["phase_margin_ph1_deg"], abs=5)
+
+
+def test_cm_loop_reads_a_phase_past_minus_180():
+    frequency = [10 ** (1 + k / 20) for k in range(181)]
+    gains = [3000 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 3e6) ** 2) for f in frequency]
+    magnitude, phase = cmloop.bode(gains)
+    assert min(phase) < -200
+    _, margin = loopgain.crossing(frequency, magnitude, phase)
+    assert margin < 0
+
+
+def test_cm_loop_refuses_positive_feedback(tmp_path):
+    write_cm(tmp_path, cm_table(sign=-1))
+    with pytest.raises(records.RecordError):
+        cmloop.main(["cmloop", str(tmp_path)])
+
+
+def test_cm_loop_refuses_a_short_row(tmp_path):
+    rows = cm_table()
+    rows[3] = rows[3][:12]
+    write_cm(tmp_path, rows)
+    with pytest.raises(records.RecordError):
+        cmloop.main(["cmloop", str(tmp_path)])
+
+
+def test_cm_loop_refuses_a_garbled_value(tmp_path):
+    rows = cm_table()
+    write_cm(tmp_path, rows)
+    lines = (tmp_path / "cmloop.txt").read_text().splitlines()
+    fields = lines[40].split()
+    fields[5] = "1.2.3"
+    lines[40] = " ".join(fields)
+    (tmp_path / "cmloop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(records.RecordError):
+        cmloop.main(["cmloop", str(tmp_path)])
+
+
+def test_cm_loop_refuses_a_missing_table(tmp_path):
+    with pytest.raises(records.RecordError):
+        cmloop.main(["cmloop", str(tmp_path)])
+
+
+def known_loop(f, output_capacitance, pole_capacitance):
+    """Loop gain of the ideal loops of tests/cases/known_cm_loop.sp, break point closed."""
+    s = 2j * math.pi * f
+    output = 1e6 / (1 + s * 1e6 * output_capacitance)
+    pole = 1 / (1 + s * 1e3 * pole_capacitance)
+    divider = s * 100e-15 / (s * 200e-15 + 1e-12)
+    return 1e-3 * output * pole * divider
+
+
+def known_crossing(output_capacitance, pole_capacitance):
+    low, high = 1e6, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(known_loop(middle, output_capacitance, pole_capacitance)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(cmath.phase(known_loop(low, output_capacitance, pole_capacitance)))
+
+
+@pytest.mark.parametrize("bench", ["cm1_ac", "cm2_ac"])
+def test_cm_bench_lines_on_a_known_loop(tmp_path, capsys, bench):
+    """The injections and control lines of each cm bench, run by ngspice on ideal loops."""
+    assert shutil.which("ngspice"), "ngspice is needed to check the cm benches"
+    root = pathlib.Path(__file__).resolve().parent.parent
+    lines = (root / "benches" / f"{bench}.sp").read_text().splitlines()
+    injections = [line for line in lines if line.startswith(("vinj", "iinj"))]
+    first = next(k for k, line in enumerate(lines) if line.startswith("save cmcamp2"))
+    last = next(k for k, line in enumerate(lines) if line.startswith("wrdata cmloop.txt"))
+    assert len(injections) == 4
+    deck = (root / "tests" / "cases" / "known_cm_loop.sp").read_text().splitlines()
+    deck += injections + [".control"] + lines[first:last + 1] + [".endc", ".end"]
+    (tmp_path / "known.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    capsys.readouterr()
+    cmloop.main(["cmloop", str(tmp_path)])
+    result = figures(capsys)
+    for state, capacitances in (("ph2", (1e-12, 1e-12)), ("ph1", (0.4e-12, 2e-12))):
+        unity, margin = known_crossing(*capacitances)
+        assert result[f"unity_gain_{state}_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+        assert result[f"phase_margin_{state}_deg"] == pytest.approx(margin, abs=0.5)
+
+
+# settling of int1 in the loop
+
+def settling_wave(peaks, first=32, end_ph2=1e-4, end_ph1=-2e-5, ph1_spike=0.0):
+    """Times and nodes of int1 in the loop: in each cycle a ph2 spike of the given differential
+    height, a spike of ph1_spike in ph1, and flat levels at the ends of both phases."""
+    period = settling.PERIOD
+    rows = []
+    for index, peak in enumerate(peaks + [0.0]):
+        start = (first + index) * period
+        for offset, difference in ((0.0, end_ph1), (40e-9, ph1_spike), (settling.PH1_READ, end_ph1),
+                                   (98e-9, end_ph1), (105e-9, peak), (150e-9, end_ph2), (settling.PH2_READ, end_ph2)):
+            rows.append((start + offset, difference))
+    time = [row[0] for row in rows]
+    sum_p = [0.2 + row[1] / 2 for row in rows]
+    sum_n = [0.2 - row[1] / 2 for row in rows]
+    x1p = [0.8 + 0.3 * math.sin(k) for k in range(len(rows))]
+    x1n = [1.6 - value for value in x1p]
+    return time, sum_p, sum_n, x1p, x1n
+
+
+def write_settling(folder, wave, cycles):
+    time, *nodes = wave
+    lines = [" ".join(f"{t!r} {values[k]!r}" for values in nodes) for k, t in enumerate(time)]
+    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+    (folder / "bits.txt").write_text("\n".join(f"{c} 1.8" for c in cycles) + "\n")
+
+
+def test_settling_of_a_known_wave():
+    peaks = [0.3, -0.5, 0.4, 0.2, -0.45]
+    wave = settling_wave(peaks, ph1_spike=0.9)
+    result = settling.figures(*wave, list(range(32, 37)))
+    assert result["sum_excursion_max_v"] == pytest.approx(0.5)
+    assert result["sum_excursion_median_v"] == pytest.approx(0.4)
+    assert result["sum_end_ph2_mv"] == pytest.approx(0.1)
+    assert result["sum_end_ph1_mv"] == pytest.approx(0.02)
+    assert result["sum_low_v"] == pytest.approx(0.2 - 0.45)
+    assert result["sum_high_v"] == pytest.approx(0.2 + 0.45)
+    assert result["x1_node_high_v"] == pytest.approx(max(max(wave[3]), max(wave[4])), abs=1e-3)
+
+
+def test_settling_picks_the_worst_cycle_in_either_order():
+    for peaks in ([0.1, 0.2, 0.6], [0.6, 0.2, 0.1]):
+        result = settling.figures(*settling_wave(peaks), [32, 33, 34])
+        assert result["sum_excursion_max_v"] == pytest.approx(0.6)
+        assert result["sum_excursion_median_v"] == pytest.approx(0.2)
+
+
+def test_settling_reads_ph2_and_ph1_apart():
+    result = settling.figures(*settling_wave([0.3] * 3, end_ph2=3e-4, end_ph1=1e-5), [32, 33, 34])
+    assert result["sum_end_ph2_mv"] == pytest.approx(0.3)
+    assert result["sum_end_ph1_mv"] == pytest.approx(0.01)
+
+
+def test_settling_figures(tmp_path, capsys):
+    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
+    assert settling.main(["settling", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["sum_excursion_max_v"] == pytest.approx(0.5)
+
+
+def test_settling_refuses_a_short_wave(tmp_path):
+    write_settling(tmp_path, settling_wave([0.3, 0.5]), [32, 33, 34])
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+
+
+def test_settling_refuses_garbled_and_missing_tables(tmp_path):
+    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
+    text = (tmp_path / "settle.txt").read_text().replace(" ", " x", 1)
+    (tmp_path / "settle.txt").write_text(text)
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+    (tmp_path / "settle.txt").unlink()
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+
+
+def test_settling_refuses_time_columns_that_differ(tmp_path):
+    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    fields = lines[10].split()
+    fields[4] = repr(float(fields[4]) + 1e-9)
+    lines[10] = " ".join(fields)
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+
+
+def test_settling_refuses_time_that_goes_back(tmp_path):
+    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[9], lines[10] = lines[10], lines[9]
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+
+
+def test_settling_refuses_a_gap_in_cycles(tmp_path):
+    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 35])
+    with pytest.raises(records.RecordError):
+        settling.main(["settling", str(tmp_path)])
+
+
+# whole-modulator post: bitstream mean, then settling
+
+def write_settle_only(folder, wave):
+    time, *nodes = wave
+    lines = [" ".join(f"{t!r} {values[k]!r}" for values in nodes) for k, t in enumerate(time)]
+    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_post_prints_both_sets_of_figures(tmp_path, capsys):
+    write_loop(tmp_path, ones=166)
+    peaks = [0.3] * 256
+    peaks[100] = 0.7
+    write_settle_only(tmp_path, settling_wave(peaks, end_ph2=-2.5e-4))
+    assert loop.main(["loop", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["mean"] == pytest.approx(76 / 256)
+    assert result["mean_error_fs"] == pytest.approx(0.3 - 76 / 256)
+    assert result["sum_excursion_max_v"] == pytest.approx(0.7)
+    assert result["sum_excursion_median_v"] == pytest.approx(0.3)
+    assert result["sum_end_ph2_mv"] == pytest.approx(0.25)
+
+
+def test_loop_post_needs_the_settling_record(tmp_path):
+    write_loop(tmp_path, ones=166)
+    with pytest.raises(records.RecordError):
+        loop.main(["loop", str(tmp_path)])
+
+
+def test_loop_post_needs_a_settling_record_over_every_counted_cycle(tmp_path):
+    write_loop(tmp_path, ones=166)
+    write_settle_only(tmp_path, settling_wave([0.3] * 200))
+    with pytest.raises(records.RecordError):
+        loop.main(["loop", str(tmp_path)])
+
+
+def test_loop_post_needs_the_bits(tmp_path):
+    write_settle_only(tmp_path, settling_wave([0.3] * 256))
+    (tmp_path / "loop.txt").write_text("input_fs 0.3\ntrim_code 0\nvdd 1.8\n")
+    with pytest.raises(records.RecordError):
+        loop.main(["loop", str(tmp_path)])

@@ -28,11 +28,31 @@ is the input less k/120.
 | Block | File | Contents |
 |---|---|---|
 | vestrim | spice/vestrim.spice | top level |
-| int1 | spice/int1.spice | ota1, cmfb1, bootstrapped input switches, Cs1 and Cdac1 of 120 units a side, Ci1 = 5.76 pF, phase buffers, DAC logic |
+| int1 | spice/int1.spice, layout/ | the drawn core: ota1, cmfb1, bootstrapped input switches, top-plate, bottom-plate and DAC group switches, Cs1 and Cdac1 of 120 units a side, Ci1 of 720 units a side (5.76 pF); its switch gates are ports |
+| int1_drive | spice/int1_drive.spice | phase buffers and the DAC and trim decode of int1, schematic |
 | int2 | spice/int2.spice | ota2, cmfb2, Cs2 = 30, Ci2 = 60 and Cdac2 = 10 units a side, phase buffers, DAC logic |
 | comparator | spice/comparator.spice | dynamic preamplifier, regenerative latch, static output latch |
 | bias | spice/bias.spice | self-biased MOS reference with a start-up that works at DC, 10 uA to ota1 and 5 uA to ota2 |
 | shared cells | spice/bootstrap.spice, dac_logic.spice, phase_buffer.spice, inv_*.spice, nand2_1.spice, aoi22_1.spice | bootstrapped switch, trim and DAC control, phase drivers, static gates |
+
+int1 is drawn by `layout/int1.py` (`make layout`, into build/layout/int1.gds,
+with gdstk) from its capacitor arrays (`layout/arrays.py`) and its active part
+(`layout/active.py`). The Cs1 and Cdac1 array places each trim group and the
+fixed group about its centre with P and N rows interleaved, Ci1 interleaves
+both sides in its own block, both arrays have a ring of dummy units on vss,
+and the top plates are wired on met4 and met5, which no clock, reference or
+bottom-plate wire crosses. `signoff/int1.toml` checks it alone (DRC in KLayout
+and Magic, LVS in netgen, extraction and int1_gain on the extracted netlist at
+three corners), and in `signoff/vestrim.toml` every bench that instantiates
+int1 simulates its extraction.
+
+![int1 layout](doc/int1_layout.png)
+
+The picture is made by `layout/plot.py` from the GDS (`python3 layout/plot.py
+build/layout/int1.gds doc/int1_layout.png`). From the left: the Ci1 array
+above cmfb1 and ota1, the Cs1 and Cdac1 array above the top-plate switches,
+the bootstrapped switches and the DAC group switches, and int1's pins along
+the bottom edge.
 
 The sizing tables (gm/ID, switch on-resistance, gate delay) come from
 `sizing/` (`make tables`, into `build/sizing/`), and every device size in
@@ -79,13 +99,17 @@ The rows `trim_mean` and `dc_mean` cannot see it, because their codes (0, +31,
 
 ## Use
 
-Vestrim needs `signoff`, the project's sign-off command, together with ngspice
-and the sky130A kit under `$PDK_ROOT`. Only SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that every failure stands on the pending list (`signoff/pending`).
+Vestrim needs `signoff`, the project's sign-off command, together with
+ngspice, Magic, netgen, KLayout, the gdstk Python package and the sky130A kit
+under `$PDK_ROOT`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+every failure stands on the pending list (`signoff/pending`).
 
-    make sim     # one conversion at typical (loop_dc at tt_027C_1v80), prints the bitstream mean
-    make test    # the project's own tests, then signoff run signoff/vestrim.toml
+    make layout     # draws int1 into build/layout/int1.gds
+    make sim        # one conversion at typical (loop_dc at tt_027C_1v80), prints the bitstream mean
+    make test       # the project's own tests, then signoff run on signoff/int1.toml and signoff/vestrim.toml
+    make crossings  # the block benches at the crossings of supply, temperature and passives, outside CI
 
-`make test` fails unless the last line of the sign-off is SIGNOFF PASS or
-SIGNOFF OPEN. CI runs `.ci/run`, which installs what the checks use and then
-runs `make test`.
+`make test` runs as many jobs as `nproc` gives and fails unless the last line
+of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which
+installs what the checks use, runs `make test` and prints its wall time and
+the CPU minutes of every process it started.
