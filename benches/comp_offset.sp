@@ -20,8 +20,8 @@ rclk clksrc clk 100
 * Each test is three decisions, the input moving while the clock is low: preset sets the
 * output latch low or high, near is the nearest level already known to decide the same way,
 * and the decision at level is read. As the search closes, near comes within 0.2 mV of level,
-* which is the history of a slow ramp; with preset alone one trip point of three at ss came
-* 0.2 mV off the ramp's.
+* as a slow ramp would have it. Over three samples at ss one trip point of six still comes
+* one 0.2 mV step off the ramp's, with preset alone or with near (the design notes give both).
 vd vd 0 pwl(0 {preset} 115n {preset} 115.5n {near} 310.5n {near} 311n {level})
 vcm cm 0 0.8
 einp sp cm vd 0 0.5

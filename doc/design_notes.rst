@@ -4,8 +4,9 @@ Design notes
 These notes keep what was learned while the circuit was built: the switch
 figures that placed the levels, each design failure with its cause and fix,
 the measured CPU time of the long benches, and every attempt at a limit that
-is still missed. Figures name the run that made them. All circuit figures so
-far are from the schematic; none is from an extracted layout.
+is still missed. Figures name the run that made them. Circuit figures came
+from the schematic until int1 was drawn. Since then every figure says whether
+int1 was the schematic or its extraction.
 
 Switch on-resistance at the slow corner
 ---------------------------------------
@@ -121,7 +122,8 @@ First OTA: replica and cascode bias
    cmc 127 mV off. One unit geometry for every mirrored device brought the
    difference to 3 to 5 mV. The PMOS cascode bias sank into triode at ss and
    left the top sources 0.07 V above VDSAT; a 2/2 sink into a 0.42/2 diode
-   leaves 0.28 V. At ff the fold nodes sat too high for a 0.5 V output; a vcn
+   left 0.28 V (later shortened to 0.42/1.25, section on the cascode bias of
+   the first OTA). At ff the fold nodes sat too high for a 0.5 V output; a vcn
    diode of L 3.5 um puts them at 0.26 to 0.29 V.
 
 Loop-gain measurement in the sampling phase
@@ -740,6 +742,17 @@ same bits and x1 within 45 uV. The drawn int1 makes the loop benches 1.5 to
 2.5 times longer, because its extraction adds about 3,300 lines of parasitic
 capacitance to the netlist.
 
+The loop benches on the extracted int1 miss the plan's 450 s a run (382 to
+694 s above), while the schematic meets it (251 to 281 s). A 30-cycle form of
+``loop_dc`` at tt was profiled in a scratch copy: its transient took 45 s on
+the extracted netlist. Merging the parallel MIM units of each group into one
+instance took it to 34.6 s, so the 2,000 separate units cost about a quarter.
+Removing the wiring capacitors changed nothing. The rest is put down to the
+251 MOS fingers that the extraction gives against the 126 instances of the
+schematic of that time, which was not measured apart. The units must stay separate in the extraction, because that
+is what the layout holds, so the bench keeps its time and the summed CPU time
+of CI is the figure that is held.
+
 Every long bench keeps a time-out of at least twice its longest measured run:
 ``loop_dc`` and ``loop_trim`` 40 minutes against 694 and 532 s, ``int1_gain``
 and ``trim_weights`` 20 minutes against 52 and 189 s. The others keep
@@ -801,6 +814,11 @@ schematic.
      - **58.71 at +0.59**
      - 68.86 at -0.08
      - 64.62 at +0.60
+   * - ``int1_gain`` after the cascode diode change (dB)
+     - 70.61 at +0.60
+     - 63.48 at +0.60
+     - 68.40 at -0.08
+     - 64.55 at +0.60
    * - ``trim_weights`` largest error (units), limit 0.3
      - 0.034
      - 0.054
@@ -873,12 +891,436 @@ dB at the same crossing (``signoff sim benches/crossings.toml int1_gain
 about 2.3 dB there, as it takes 0.9 dB at tt (67.87 against 68.80 dB). On the
 extracted int1 the output common mode also follows x1 by about 20 mV over the
 walk (0.799 to 0.820 V at ff_085C_1v62, 0.799 to 0.817 V at tt), against about
-1 mV on the schematic. The causes were not looked into. The case is listed as
-a miss. It needs a change of ota1 or of the drawn int1, and the loop's mean at
-that crossing still holds (0.0047 FS).
+1 mV on the schematic. The loop's mean at that crossing still held (0.0047
+FS).
+
+Two causes were found, and the section on the cascode bias of the first OTA
+gives them in full. The schematic wrote ota1's cascodes, input pair and
+mirrors as single wide devices that the layout draws as narrow fingers, and
+the kit's models depend on each instance's width. Making the extracted
+couplings of cmc to both outputs, fold nodes and CMFB plates equal moved
+nothing (58.713 dB), while removing every wiring capacitor from the extracted
+netlist gave 59.31 dB, so the devices took 1.7 dB of the 2.3 dB. And at this
+crossing the PMOS cascode on the high output leaves saturation. With the
+devices written as drawn and the cascode diode shortened, the extracted int1
+gives 63.48 dB at ff_085C_1v62 (second int1_gain row above, from ``signoff sim
+benches/crossings.toml int1_gain --corner CORNER -j 1 --samples 0``). The
+other figures of the table were run before that change and were not run
+again. The output common mode still follows x1 by about 20 mV on the
+extracted int1 (0.798 to 0.819 V at ff_085C_1v62), and its cause was not
+looked into.
 
 The end-of-ph2 error at ff_085C_1v98_rchigh, 1.47 mV, is the largest of all
 the runs, like that of ss_n40C_1v62 (1.30 mV), and comes from the same largest
 steps. The high capacitance corner also brings ota1's unity-gain frequency
 down to 23.8 MHz and the low one up to 43.0 MHz, with the margins above 79
 degrees in both.
+
+The split of int1 and its capacitor groups
+------------------------------------------
+
+int1 is now the drawn core alone: ota1, cmfb1, both bootstrapped input
+switches, the top-plate, bottom-plate and DAC group switches, and the Cs1,
+Cdac1 and Ci1 arrays. Its switch gates and the six DAC groups' select lines
+are ports. int1_drive holds the phase buffers and the DAC and trim decode,
+which stay schematic. Each capacitor group of int1 and int2 is one MIM
+instance with ``m=k mult=k``, so a group draws the mismatch of its own total.
+The wire loads that ota1, cmfb1 and the bootstrapped switch carried moved out
+of those cells and into the block benches that simulate them alone, by flat
+name.
+
+The split was run at tt against the circuit before it, with the same wire
+loads put back by flat name in a copy, using ``signoff sim
+signoff/vestrim.toml BENCH --corner tt_027C_1v80 -j 1 --samples 0``
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ``loop_dc`` bitstream mean
+     - 0.29688
+     - 0.29688, the same 256 bits
+   * - ``loop_dc`` power (mW)
+     - 0.29572
+     - 0.29573
+   * - ``loop_dc`` CPU time (s)
+     - 394
+     - 436
+   * - ``trim_weights`` largest error (units)
+     - 0.0124
+     - 0.0117
+   * - ``int1_gain`` least gain (dB), the bench of that time
+     - 52.374
+     - 52.374
+
+The int1_gain bench of that time loaded int1 with the whole int2 and was
+reworked afterwards (section on bench CPU time), so its figure is only a
+before and after comparison.
+
+The drawn first integrator
+--------------------------
+
+``layout/int1.py`` draws int1 with gdstk from three parts: ``layout/arrays.py``
+(the Cs1 and Cdac1 array of 123.3 by 94.8 um and the Ci1 array of 164.9 by
+144.8 um), ``layout/active.py`` (ota1, cmfb1, the bootstrapped switches and
+the switch rows, 233.1 by 40 um) and ``layout/base.py`` (layers, vias and the
+MIM unit). The active part sits at the bottom. Ci1 stands above it at the
+left and the Cs1 and Cdac1 array beside it, both above a channel in which
+every net of the arrays has its own track and no track crosses another. The
+dummy rings of both arrays are tied to vss and joined by metal 3 over the gap
+between the arrays.
+
+In the Cs1 and Cdac1 array each trim group and the fixed group are placed
+about the array's centre, with P and N rows interleaved. The bottom-plate
+spines leave the array in the order bottom_p, bottom_n, dac_n1, dac_p1 and so
+on to dac_n89, dac_p89, the order of the switch columns below, so the channel
+needs no crossing. The top plates are strapped on met4 and met5, which no
+clock, reference or bottom-plate wire crosses. ota1's input pair is drawn
+as BAAB in units of two fingers, 16 fingers a side, in its own well tied to
+the tail, and its mirrors, sinks and cascodes are rows of equal units.
+
+``signoff run signoff/int1.toml`` checks the cell alone: KLayout's DRC deck
+and Magic's rules, LVS in netgen, a capacitance-only extraction, and
+``int1_gain`` on the extracted netlist at tt, ss and ff. Its figures are in
+the README's results table, from the CI run.
+
+Wiring capacitance of the drawn int1
+------------------------------------
+
+Sum of the extracted coupling capacitance on a few nets, from Magic's
+extraction in ``signoff sim benches/crossings.toml int1_gain --corner
+ff_085C_1v62 -j 1 --samples 0`` (the wiring does not depend on the corner).
+The whole cell has 3,342 fF of wiring capacitance. These figures come from
+the layout before the cascode diode of ota1 was shortened; after that change
+the extraction gives 3,341 fF in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - P side (fF)
+     - N side (fF)
+   * - OTA inputs, sum_p and sum_n
+     - 471.2
+     - 471.9
+   * - array top plates, top_p and top_n
+     - 167.0
+     - 172.3
+   * - outputs, outp and outn
+     - 705.4
+     - 678.6
+   * - sampled bottom plates, bottom_p and bottom_n
+     - 265.9
+     - 257.5
+   * - 16-unit DAC group, dac_p16 and dac_n16
+     - 73.0
+     - 89.9
+   * - fixed DAC group, dac_p89 and dac_n89
+     - 288.7
+     - 278.8
+   * - inputs, inp and inn
+     - 9.8
+     - 9.8
+
+Most of the summing-node load lies between sum_p and sum_n themselves (38.7
+fF) and to vss. Both 16-unit feeds couple about 7.4 fF to their own side's
+top plate, which is part of that group's weight on both sides alike.
+
+Layout fault
+------------
+
+The planted fault ``dac16_under_top_spines`` runs both 16-unit feeds under
+their own side's top-plate spine. It passes DRC and LVS and adds 3.1 fF
+between dac_p16 and top_p and 6.9 fF between dac_n16 and top_n. ``trim_weights``
+on the extracted int1 then gives 0.515 units of error at tt and 0.308 at ss,
+against 0.3. A first form of the fault ran only dac_p16 under top_p. The
+trim weight is differential, so the added charge counts half, and the error
+came to 0.21 to 0.34 units in the runs made, under the limit at some
+corners. The fault now runs both feeds.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+Spine order against the switch columns
+   The first Cs1 and Cdac1 array led its spines out in group order, P groups
+   first, while the switch columns below alternate N and P. The channel then
+   needed crossings. The array now leads them out as bottom_p, bottom_n,
+   dac_n1, dac_p1 and onwards, the order of the switch columns.
+
+Trim weight of the 16-unit group at ss
+   On the extracted int1 ``trim_weights`` at ss gives 15.883 units for the
+   16-unit group, an error of 0.117 units against 0.3, while tt gives 0.035
+   and ff 0.070. The cause was not analysed. The schematic gives 0.009 at ss.
+
+Devices as drawn
+----------------
+
+The schematic of int1 now writes every MOS that the layout draws as k fingers
+of width wf as one kit instance of ``w=wf m=k mult=k``. The kit's
+``pfet_01v8`` and ``nfet_01v8`` divide the mismatch sigma by
+``sqrt(l*w*mult)``, so a group draws the mismatch of its total. The junctions
+are those of a middle finger as the extraction gives them (each shared column
+split between the fingers on either side): ``ad = as = 0.145*wf`` and
+``pd = ps = wf + 0.29``. Devices that the layout draws as one finger keep
+their lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Device
+     - Written before
+     - Written now, as drawn
+   * - ota1.spice
+     - mirror units (bias diode, replica feed, tail, top sources)
+     - 4.66/1
+     - 2.33/1, m=2
+   * - ota1.spice
+     - input pair
+     - 56/0.5
+     - 3.5/0.5, m=16
+   * - ota1.spice
+     - NMOS cascodes
+     - 6/0.5
+     - 1.5/0.5, m=4
+   * - ota1.spice
+     - PMOS cascodes
+     - 20/0.5
+     - 2.5/0.5, m=8
+   * - bootstrap.spice
+     - ``xswitch``
+     - 3/0.15
+     - 1.5/0.15, m=2
+   * - bootstrap.spice
+     - ``xfollow``
+     - 2/0.15
+     - 1/0.15, m=2
+   * - int1.spice
+     - ``xcm_p``, ``xcm_n``
+     - 10/0.15
+     - 1.25/0.15, m=8
+   * - int1.spice
+     - DAC switches of 2.4 um
+     - 2.4/0.15
+     - 1.2/0.15, m=2
+   * - int1.spice
+     - DAC switches of 3 um
+     - 3/0.15
+     - 1.5/0.15, m=2
+   * - int1.spice
+     - DAC switches of 13 um
+     - 13/0.15
+     - 1.625/0.15, m=8
+
+cmfb1 draws every gate as one finger of the width in its schematic, so
+cmfb1.spice is unchanged. Every drawn total equals the width that the sizing
+asked for. The gm/id, current density and VDSAT figures in the comments of
+ota1.spice come from the 5 um wide tables of ``sizing/gmid.py`` and were not
+recomputed for the finger widths.
+
+The multiplier was checked on a tiny deck (a scratch deck at tt, 27 C, run
+with ``ngspice -b``). A ``pfet_01v8`` of 2.5/0.5 at VSG 1.2 V and
+VSD 0.9 V carries 10.99 uA. With ``m=8 mult=8`` it carries 87.93 uA, 8.0000
+times as much, the same as eight separate instances. An ``nfet_01v8`` of
+1.5/0.5 with ``m=4 mult=4`` gives 4.0000 times one finger. ``@m...[id]`` and
+``[gm]`` report the whole group, so the ``bias_ua`` print of ``ota1_ac`` keeps
+its meaning.
+
+LVS still matches (150 devices and 49 ports, the same as before) with DRC and
+extraction passing: ``make layout && signoff run signoff/int1.toml --only
+drc,lvs,pex -v``.
+
+Cascode bias of the first OTA
+-----------------------------
+
+At ff, 85 C, 1.62 V the extracted int1 lost gain at both ends of the swing
+because the PMOS cascode on the high output left saturation. An operating
+point of ota1 on its own with the output servoed to +0.6 V differential
+(a scratch deck, schematic, the drawn devices) gave the following at
+that crossing, with the outputs at 1.10 V and 0.50 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - VDS (V)
+     - VDSAT (V)
+     - gds (uS)
+   * - PMOS cascode at 1.10 V (``xpcasp``)
+     - 0.094
+     - 0.142
+     - 83.4
+   * - top source under it (``xpsrcp1``)
+     - 0.425
+     - 0.189
+     - 0.37
+   * - NMOS cascode at 0.50 V (``xncasn``)
+     - 0.252
+     - 0.122
+     - 5.4
+   * - sink under it (``xnsinkn1``)
+     - 0.247
+     - 0.172
+     - 1.6
+
+The top sources took 0.44 V at this crossing against 0.30 V at ss, -40 C,
+1.62 V, because the 0.42/2 diode that sets vcp sits at a high current density
+and its VSG falls less with temperature and process than that of the
+cascodes, which run near weak inversion. vcp was 0.16 V, and the 0.52 V left
+between the 1.1 V output and VDD went mostly to the top source. The NMOS side
+stays saturated at both ends.
+
+The diode is now 0.42/1.25. That raises vcp to 0.30 V at ff, 85 C, 1.62 V and
+shares the headroom out more evenly, as that deck shows (schematic,
+VDS minus VDSAT at +0.6 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PMOS cascode, L 2 / L 1.25 (V)
+     - top source, L 2 / L 1.25 (V)
+     - gain at +0.625 V, L 2 / L 1.25 (dB)
+   * - tt_027C_1v80
+     - 0.169 / 0.285
+     - 0.240 / 0.126
+     - 66.8 / 66.7
+   * - ss_n40C_1v62
+     - 0.119 / 0.184
+     - 0.145 / 0.081
+     - 69.7 / 69.3
+   * - ff_085C_1v98
+     - 0.269 / 0.407
+     - 0.288 / 0.152
+     - 63.1 / 63.1
+   * - ff_085C_1v62
+     - -0.047 / 0.063
+     - 0.236 / 0.137
+     - 58.2 / 62.3
+
+In the same scratch deck, diodes of L 1.5 and L 1, a diode 0.6 um wide and a
+feed sink of 1/2 were also tried. L 1.5 and the wider diode leave the cascode
+at the edge of saturation at ff, 85 C, 1.62 V (0.017 and 0.000 V), and at L 1
+or with the narrower feed the top sources keep only 0.051 or 0.018 V at ss. The feed sink is in
+triode, so it passes 0.3 uA more with the higher vcp (2.60 against 2.28 uA at
+ss, 3.13 against 2.88 uA at ff, 85 C, 1.62 V). The ota1 bias current and the
+tail are unchanged. The layout shortens the diode in ``layout/active.py``, and
+the part's area stays 59144 um2.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block benches run on the schematic, ``int1_gain`` under ``signoff/int1.toml``
+and without ``--schematic`` on the extracted int1. The commands are
+``signoff sim signoff/vestrim.toml BENCH --corner CORNER -j 1 --samples 0``
+(``ota1_offset`` with its 30 samples) and
+``signoff sim benches/crossings.toml int1_gain --corner ff_085C_1v62 -j 1
+--samples 0 [--schematic]``. Before is the checkout as found, then the
+devices as drawn, then the diode at L 1.25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - As drawn
+     - Diode at L 1.25
+   * - ota1 margin ph2 / ph1 (deg), tt
+     - 90.6 / 80.1
+     - 90.4 / 79.8
+     - 90.4 / 79.7
+   * - ota1 margin ph2 / ph1 (deg), ss
+     - 97.3 / 89.3
+     - 97.0 / 88.8
+     - 97.0 / 88.7
+   * - ota1 margin ph2 / ph1 (deg), ff
+     - 88.8 / 79.3
+     - 88.7 / 79.1
+     - 88.6 / 79.0
+   * - ota1 tail margin (mV), tt / ss / ff
+     - 402.3 / 111.6 / 679.2
+     - 420.1 / 124.7 / 702.4
+     - 420.1 / 124.7 / 702.5
+   * - ota1 dc loop gain (dB), tt / ss / ff
+     - 70.08 / 72.09 / 67.43
+     - 67.47 / 69.58 / 64.96
+     - 67.20 / 68.88 / 64.87
+   * - cm1 margin ph2 / ph1 (deg), tt
+     - 89.9 / 86.2
+     - 89.3 / 84.7
+     - 89.3 / 84.7
+   * - cm1 margin ph2 / ph1 (deg), ss
+     - 93.1 / 85.6
+     - 91.8 / 83.1
+     - 91.8 / 83.2
+   * - cm1 margin ph2 / ph1 (deg), ff
+     - 89.3 / 86.1
+     - 88.7 / 84.7
+     - 88.7 / 84.7
+   * - ota1 offset, mean ± 3 sigma of 30 (mV), tt
+     - -5.94 to 5.71
+     - -5.92 to 5.71
+     - -5.90 to 5.69
+   * - ota1 offset, mean ± 3 sigma of 30 (mV), ss
+     - -5.85 to 5.63
+     - -5.81 to 5.61
+     - -5.78 to 5.59
+   * - ota1 offset, mean ± 3 sigma of 30 (mV), ff
+     - -5.95 to 5.72
+     - -5.96 to 5.76
+     - -5.93 to 5.74
+   * - int1_gain at ff_085C_1v62, schematic (dB)
+     - 61.03 at +0.59
+     - 59.27 at +0.59
+     - 63.36 at +0.59
+   * - int1_gain at ff_085C_1v62, extracted (dB)
+     - 58.71 at +0.59
+     - 58.71 at +0.59
+     - **63.48 at +0.60**
+   * - int1_gain at ss_n40C_1v62, extracted (dB)
+     - 67.38 at -0.08
+     - 67.38 at -0.08
+     - 67.00 at -0.08
+
+The schematic as drawn gives 59.27 dB at ff_085C_1v62, next to the 59.31 dB
+of the extracted netlist without its wiring capacitors, so the schematic now
+simulates the devices that the layout has. The extracted figure does not move
+with the schematic, because the layout did not change.
+
+With the diode at L 1.25 the extracted int1 also gives the following (without
+samples, ``-j 1 --samples 0``). These were not run before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, command
+     - int1_gain, extracted (dB)
+   * - tt_027C_1v80, ``signoff/int1.toml``
+     - 67.69 at +0.60
+   * - ff_085C_1v98, ``signoff/int1.toml``
+     - 64.61 at +0.60
+   * - ss_n40C_1v98, ``benches/crossings.toml``
+     - 70.61 at +0.60
+   * - ss_n40C_1v62_rclow, ``benches/crossings.toml``
+     - 68.40 at -0.08
+   * - ff_085C_1v98_rchigh, ``benches/crossings.toml``
+     - 64.55 at +0.60
+
+Four mismatch samples of the row at ss_n40C_1v62 (``signoff sim
+signoff/vestrim.toml int1_gain --corner ss_n40C_1v62 -j 2 --samples 4``,
+extracted) give 64.61 to 67.24 dB, with the least gain between -0.16 and
+-0.10 V. The 30 samples of that row were not run.
+
+Open points of the first OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ota2 has the same cascode bias (a 0.42/2 diode). Whether it loses
+  saturation at ff, 85 C, 1.62 V was not checked.
+- Single-finger devices that share a diffusion column with a neighbour (the
+  sinks, the cmfb1 gates) keep the junctions of a lone device, twice what
+  the extraction gives.
+- On the extracted int1 the output common mode still follows x1 by about
+  20 mV over the walk (0.798 to 0.819 V at ff_085C_1v62).

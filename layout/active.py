@@ -365,7 +365,7 @@ def ota(d, ox, oy, joins):
     mirror_bottom = oy + near_offset(2) + 0.16
     r5 = Row(d, "p", mirror_bottom + 2.33, flip=True)
     p1 = r5.add(ox, 2.33, 1.0, columns, ["ibias"] * (len(columns) - 1))
-    pbiasc = r5.add(p1.x1 + 0.6, 0.42, 2.0, ["vdd", "vcp"], ["vcp"])
+    pbiasc = r5.add(p1.x1 + 0.6, 0.42, 1.25, ["vdd", "vcp"], ["vcp"])
     right = pbiasc.x1 + 1.5
     r5.finish(["ibias", "vcp"], ["srcn", "srcp", "tail", "vbref", "vcn"], rail="vdd",
               reach={**reach("srcn", "srcp", "vbref", "vcn", "vcp", "tail"), "ibias": (ox, right)},

@@ -16,9 +16,12 @@ xcmfb outp outn cmc vbref vcmo p1 p1b p2 p2b vdd vss cmfb1
 xboot_p inp bottom_p p1d p1db vdd vss bootstrap
 xboot_n inn bottom_n p1d p1db vdd vss bootstrap
 
-* Cs1 bottom plates to vcm, 10 kohm um at 0.7 V, 10 um settles 0.96 pF in 1 ns
-xcm_p bottom_p p2d vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcm_n bottom_n p2d vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a drawn group of fingers is one instance of m fingers with mult = m, with the junctions
+* of a middle finger as extracted (each shared column split between the fingers on either side)
+
+* Cs1 bottom plates to vcm, 10 kohm um at 0.7 V, 10 um (8 fingers of 1.25) settles 0.96 pF in 1 ns
+xcm_p bottom_p p2d vcm vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m=8 mult=8
+xcm_n bottom_n p2d vcm vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m=8 mult=8
 
 * top plates to vcmi while sampling, 0.93 kohm um at 0.2 V, 4 um settles 1.92 pF in 0.5 ns
 xreset_p top_p p1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,6 +34,7 @@ xsum_n top_n p2 sum_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * DAC group switches, widths in step with the group so every group settles alike
 * vrefp pfet 9 kohm um at 1.3 V, vcm nfet 10 kohm um at 0.7 V, vrefn nfet 0.8 kohm um at 0.1 V
 * about 0.15 um per unit keeps each group near 0.5 ns, with 0.42 um the floor
+* 2.4 um is drawn as 2 fingers of 1.2, 3 um as 2 of 1.5 and 13 um as 8 of 1.625
 xrefp_p1 dac_p1 pos_refp_b1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_p1 dac_p1 pos_refn1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_p1 dac_p1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -43,12 +47,12 @@ xvcm_p4 dac_p4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.17
 xrefp_p8 dac_p8 pos_refp_b8 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefn_p8 dac_p8 pos_refn8 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_p8 dac_p8 cm8 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrefp_p16 dac_p16 pos_refp_b16 vrefp vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrefp_p16 dac_p16 pos_refp_b16 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.174 pd=1.49 ps=1.49 m=2 mult=2
 xrefn_p16 dac_p16 pos_refn16 vrefn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xvcm_p16 dac_p16 cm16 vcm vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrefp_p89 dac_p89 pos_refp_b89 vrefp vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xrefn_p89 dac_p89 pos_refn89 vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xvcm_p89 dac_p89 cm89 vcm vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xvcm_p16 dac_p16 cm16 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.174 pd=1.49 ps=1.49 m=2 mult=2
+xrefp_p89 dac_p89 pos_refp_b89 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.625 l=0.15 ad=0.2356 as=0.2356 pd=1.915 ps=1.915 m=8 mult=8
+xrefn_p89 dac_p89 pos_refn89 vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79 m=2 mult=2
+xvcm_p89 dac_p89 cm89 vcm vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 ad=0.2356 as=0.2356 pd=1.915 ps=1.915 m=8 mult=8
 xrefp_n1 dac_n1 neg_refp_b1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_n1 dac_n1 neg_refn1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_n1 dac_n1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,12 +65,12 @@ xvcm_n4 dac_n4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.17
 xrefp_n8 dac_n8 neg_refp_b8 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefn_n8 dac_n8 neg_refn8 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_n8 dac_n8 cm8 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrefp_n16 dac_n16 neg_refp_b16 vrefp vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrefp_n16 dac_n16 neg_refp_b16 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.174 pd=1.49 ps=1.49 m=2 mult=2
 xrefn_n16 dac_n16 neg_refn16 vrefn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xvcm_n16 dac_n16 cm16 vcm vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrefp_n89 dac_n89 neg_refp_b89 vrefp vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xrefn_n89 dac_n89 neg_refn89 vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xvcm_n89 dac_n89 cm89 vcm vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xvcm_n16 dac_n16 cm16 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.174 pd=1.49 ps=1.49 m=2 mult=2
+xrefp_n89 dac_n89 neg_refp_b89 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.625 l=0.15 ad=0.2356 as=0.2356 pd=1.915 ps=1.915 m=8 mult=8
+xrefn_n89 dac_n89 neg_refn89 vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79 m=2 mult=2
+xvcm_n89 dac_n89 cm89 vcm vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 ad=0.2356 as=0.2356 pd=1.915 ps=1.915 m=8 mult=8
 
 * Each capacitor group is one instance of m units with mult = m, so that it draws the
 * mismatch of its own total; the unit is 1.85 um square, 8.0 fF at tt.
