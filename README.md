@@ -61,41 +61,57 @@ review (doc/design_review.rst) keep what was learned and what was checked.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn or extracted
-yet), from `signoff run signoff/vestrim.toml` in the whole CI run on a clean
-clone (`.ci/run`, report.json and the run folders under
-build/signoff/vestrim/spec/), unless the row names another run. Corners are
-tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98; mismatch rows give the mean
-± 3 sigma of 30 samples.
+The figures below come from `signoff run` on both configurations in the CI
+run of commit 4e3e01f on a clean clone (`.ci/run`: report.json, spec/values.csv
+and the run folders under build/signoff/int1/ and build/signoff/vestrim/).
+That run took 1,323 s on 8 cores and 134.1 CPU minutes. Corners are
+tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows give the
+mean ± 3 sigma of 30 samples. The netlist column says what int1 was in the
+bench: **ext.** is int1's extraction from `layout/int1.py` with every other
+cell schematic, **sch.** is a block bench on the schematic. signoff's own
+table labels every row of signoff/vestrim.toml "schematic", while each run's
+cells.spice there holds int1's 848 extracted coupling capacitors, so the
+column below follows the netlists.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| dc_mean (bitstream mean 0.2969 at +0.3 FS, TRIM = 0) | ≤ 0.03 FS | 0.0031 | 0.0031 | 0.0031 |
-| trim_mean, code +31 (mean 0.0469, ideal 0.0417) | ≤ 0.03 FS | 0.0052 | not run (typical only) | not run |
-| trim_mean, code -31 (mean 0.5625, ideal 0.5583) | ≤ 0.03 FS | 0.0042 | not run | not run |
-| power (VDD average over the counted window) | ≤ 1.0 mW | 0.296 | 0.249 (not a row) | 0.385 (not a row) |
-| ota1_pm, integrating phase | ≥ 60° | 90.6 | 97.5 | 88.6 |
-| ota1_pm_ph1, sampling phase (project row) | ≥ 60° | 80.1 | 89.5 | 79.2 |
-| ota1 unity-gain frequency / DC loop gain (printed, no row) | | 30.3 MHz / 70.1 dB | 30.6 MHz / 72.1 dB | 32.3 MHz / 67.4 dB |
-| ota1_tail, VDS - VDSAT (project row) | ≥ 50 mV | 403 | 109 | 690 |
-| ota2_pm | ≥ 60° | 89.6 | 95.3 | 87.9 |
-| ota2_tail (project row) | ≥ 50 mV | 453 | 164 | 735 |
-| bias_start_current, 0.1 and 10 us ramps | ≥ 20 uA | 147.0 | 140.0 | 159.9 |
-| bias_start_current_slow, 10 ms ramp (project row) | ≥ 20 uA | 147.0 | 140.0 | 159.9 |
-| bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.27 / 1.22 | 1.37 / 1.09 | 1.58 / 1.27 |
-| comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.2 to 9.9 | -9.9 to 8.8 |
-| comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 |
-| ota1_offset (project row) | ±9 mV | -5.0 to 5.3 | -5.0 to 5.3 | -5.1 to 5.4 |
-| int1_gain, least gain over ±0.6 V, every one of 30 samples | ≥ 60 dB | not run (ss only) | 67.6 to 72.1 (least at sample 27) | not run (ss only) |
-| trim_weight, worst trim bit of ±1 to ±16 units (project row) | ≤ 0.3 units | 0.012 | 0.009 | 0.016 |
-| sndr, trim_residual, model_match | | not built: the model and the trim search | | |
-| logic_bench, logic_reset, logic_*_slack, logic_route | | not built: the trim logic | | |
+| Row | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+| dc_mean (bitstream mean at +0.3 FS, TRIM = 0: 0.3047, 0.2969, 0.2969) | ≤ 0.03 FS | 0.0047 | 0.0031 | 0.0031 | ext. |
+| trim_mean, code +31 (mean 0.0391, ideal 0.0417) | ≤ 0.03 FS | 0.0026 | typical only | typical only | ext. |
+| trim_mean, code -31 (mean 0.5625, ideal 0.5583) | ≤ 0.03 FS | 0.0042 | typical only | typical only | ext. |
+| power (VDD average over the counted window) | ≤ 1.0 mW | 0.299 | 0.253 (not a row) | 0.389 (not a row) | ext. |
+| int1 end-of-ph2 error / largest summing-node excursion (printed, no row) | | 0.36 mV / 0.48 V | 1.42 mV / 0.56 V | 0.22 mV / 0.46 V | ext. |
+| int1_gain, least gain over ±0.6 V, every one of 30 samples | ≥ 60 dB | ss only | 62.6 to 68.0 (least at sample 18) | ss only | ext. |
+| int1_gain of the drawn int1 alone (signoff/int1.toml) | ≥ 60 dB | 67.69 | 67.00 | 64.61 | ext. |
+| trim_weight, worst trim bit of ±1 to ±16 units (project row) | ≤ 0.3 units | 0.036 | 0.121 | 0.070 | ext. |
+| ota1_pm, integrating phase | ≥ 60° | 90.4 | 97.0 | 88.6 | sch. |
+| ota1_pm_ph1, sampling phase (project row) | ≥ 60° | 79.7 | 88.7 | 79.0 | sch. |
+| ota1 unity-gain frequency / DC loop gain (printed, no row) | | 29.8 MHz / 67.2 dB | 29.5 MHz / 68.9 dB | 33.4 MHz / 64.9 dB | sch. |
+| ota1_tail, VDS - VDSAT (project row) | ≥ 50 mV | 420 | 125 | 702 | sch. |
+| ota1_offset (project row) | ±9 mV | -5.9 to 5.7 | -5.8 to 5.6 | -5.9 to 5.7 | sch. |
+| cm1_pm, lesser of the ph1 and ph2 states (project row) | ≥ 60° | 84.7 | 83.2 | 84.7 | sch. |
+| ota2_pm | ≥ 60° | 89.6 | 95.3 | 88.2 | sch. |
+| ota2_tail (project row) | ≥ 50 mV | 452 | 164 | 727 | sch. |
+| cm2_pm (project row) | ≥ 60° | 89.2 | 87.5 | 89.5 | sch. |
+| bias_start_current, 0.1 and 10 us ramps | ≥ 20 uA | 146.0 | 139.3 | 158.8 | sch. |
+| bias_start_current_slow, 10 ms ramp (project row) | ≥ 20 uA | 146.0 | 139.3 | 158.8 | sch. |
+| bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.31 / 1.22 | 1.26 / 1.01 | 1.47 / 1.26 | sch. |
+| comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.1 to 9.8 | -9.9 to 8.8 | sch. |
+| comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 | sch. |
+| sndr, trim_residual, model_match | | not built: the model and the trim search | | | |
+| logic_bench, logic_reset, logic_*_slack, logic_route | | not built: the trim logic | | | |
 
-The planted fault `swap_trim_groups` (the 8-unit and 16-unit groups on each
-other's code bits) is caught by `trim_weight`: 8.01 units at every corner.
-The rows `trim_mean` and `dc_mean` cannot see it, because their codes (0, +31,
--31) select no group or both groups. Everything not met or not built stands in
-`signoff/pending`, which CI prints.
+The drawn int1 passes KLayout's and Magic's DRC with no violation and matches
+its schematic in netgen (150 devices, 49 ports). It covers 59,144 um² and
+carries 3,341 fF of extracted wiring capacitance (signoff/int1.toml, SIGNOFF
+PASS).
+
+Two planted faults are caught by `trim_weight` at every corner:
+`swap_trim_groups` (the 8-unit and 16-unit groups on each other's code bits,
+7.995 to 8.053 units) and the layout fault `dac16_under_top_spines` (both
+16-unit feeds run under their top-plate spines, 0.304 to 0.665 units). The
+rows `trim_mean` and `dc_mean` cannot see the first, because their codes (0,
++31, -31) select no group or both groups. Everything not met or not built
+stands in `signoff/pending`, which CI prints.
 
 ## Use
 
