@@ -5,6 +5,7 @@ holds the decision, and writes `cycle volts` lines to bits.txt, and its
 settings (input_fs, trim_code, vdd) to loop.txt.
 """
 
+import numbers
 import sys
 
 from measure import records
@@ -18,6 +19,28 @@ def mean(levels, vdd):
         raise records.RecordError("no bits")
     ones = sum(1 for level in levels if level > vdd / 2)
     return (2 * ones - len(levels)) / len(levels)
+
+
+def record_mean(bits):
+    """Mean in full scale of a record of +1 and -1, or of 1 and 0 (a zero then counts -1).
+
+    A record is read as 1/0 when it holds a 0 and as +1/-1 otherwise, so a record of ones
+    is +1 in both. A record that holds both 0 and -1, or any other value, is refused, and
+    so is an empty one.
+    """
+    if isinstance(bits, (str, bytes)):
+        raise records.RecordError("the record is text, not bits")
+    values = bits.tolist() if hasattr(bits, "tolist") else list(bits)
+    if not values:
+        raise records.RecordError("no bits")
+    counts = {1: 0, 0: 0, -1: 0}
+    for value in values:
+        if not isinstance(value, numbers.Real) or value not in counts:
+            raise records.RecordError(f"{value!r} is not a bit of +1, -1, 1 or 0")
+        counts[value] += 1
+    if counts[0] and counts[-1]:
+        raise records.RecordError("the record mixes the 1/0 and +1/-1 encodings")
+    return (counts[1] - counts[0] - counts[-1]) / len(values)
 
 
 def ideal(input_fs, trim_code):

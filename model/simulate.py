@@ -1,0 +1,53 @@
+"""Runs of the real-number model in Icarus, driven by model/tone_tb.sv."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RATE = 5.12e6
+
+
+class ModelError(Exception):
+    pass
+
+
+def compile_model(work):
+    """Build tone_tb with the model into work; the path of the vvp file."""
+    work.mkdir(parents=True, exist_ok=True)
+    target = work / "tone.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tone_tb",
+                             str(ROOT / "model/tone_tb.sv"), str(ROOT / "model/vestrim_model.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def run(vvp, params, bits, cycles, amplitude=0.0, tone=0, dc=0.0, code=0, skip=0, trace=None):
+    """Bits (+1 and -1) of one model run; bits is the file that tone_tb writes."""
+    command = ["vvp", "-n", str(vvp), f"+params={params}", f"+cycles={cycles}", f"+bits={bits}",
+               f"+amplitude={amplitude!r}", f"+tone={tone}", f"+dc={dc!r}", f"+code={code}", f"+skip={skip}"]
+    if trace:
+        command.append(f"+trace={trace}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-500:]}")
+    values = np.loadtxt(bits, dtype=str)
+    if values.size != cycles or not np.all(np.isin(values, ("0", "1"))):
+        raise ModelError(f"{bits}: expected {cycles} bits of 0 and 1")
+    return np.where(values == "1", 1.0, -1.0)
+
+
+def read_params(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            params[name] = float(value)
+    return params
+
+
+def write_params(path, params):
+    Path(path).write_text("".join(f"{name} {value:.10g}\n" for name, value in params.items()))
