@@ -1324,3 +1324,631 @@ Open points of the first OTA
   the extraction gives.
 - On the extracted int1 the output common mode still follows x1 by about
   20 mV over the walk (0.798 to 0.819 V at ff_085C_1v62).
+
+Real-number model of the modulator
+----------------------------------
+
+The model, ``model/vestrim_model.sv``, is the loop's pair of difference
+equations as a real-number SystemVerilog module, run in Icarus 13
+(``iverilog -g2012``). One rising edge of ``clk`` is one modulator cycle, at the
+start of ph2. Its parameters come from a ``name value`` file named by
+``+params=FILE``. At each corner ``model/characterise.py`` writes that file from
+short block runs through signoff's header and netlist, in which int1 is the
+extracted layout and every other cell is schematic. ``model/ideal.params`` holds
+the ideal loop for the logic benches, which run with no corner.
+
+Every figure below is from the model unless it names a transistor bench. Each
+says whether the model's noise was on. That noise is an estimate from
+``.noise`` of ota1 and from kT/C, because ngspice has no periodic noise
+analysis.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Use
+   * - ``clk``
+     - in
+     - one cycle a rising edge, the edge that starts ph2
+   * - ``reset_n``
+     - in
+     - low clears x1, x2 and y
+   * - ``u``
+     - in, real
+     - differential input in FS
+   * - ``trim[5:0]``
+     - in
+     - trim code, ``trim[5]`` the sign, ``trim[4:0]`` the magnitude; the code
+       before the edge is the one used
+   * - ``y``
+     - out
+     - 1 for +1; it changes on the edge, after the decision on the new x2
+
+A name missing from the parameter file, or one the model does not know, stops
+the run with ``$fatal``. A bench may overwrite a parameter by hierarchical
+assignment after time 0; ``tb/trim_search_tb.sv`` sets ``ota1_offset_v`` that
+way.
+
+Equations
+~~~~~~~~~
+
+Each cycle, with x1 and x2 in volts and u, y and t in FS (FS = 1.2 V)::
+
+    u'  = u + g,        g ~ N(0, s_ktc^2 + s_thermal^2 + s_flicker^2), one draw a cycle
+    q1  = a1 u' FS - d1 (y + t(code)) FS - r1 Vos
+    T1  = x1 + q1
+    L1  = T1 - r1 e1(T1) - (e1(T1) - e1(x1))
+    E1  = settle(x1, L1)
+    x1' = clip(L1 - k1 E1)
+    T2  = x2 + a2 x1 - b2 y FS
+    x2' = clip(L2 - k2 settle(x2, L2)),  L2 from T2 and e2 as for int1
+    y'  = 1 if x2' > trip_high, 0 if x2' < trip_low, else y
+
+``e(x)`` is the summing-node error at output x, a polynomial of degree five
+without its constant, continued as a straight line past the range it was
+fitted on. ``r`` is the capacitance on the top plates over Ci, which are reset
+in ph1, so their charge at the summing node's error leaks from the integrator.
+``settle`` is the output error left at the end of ph2. The step first moves
+``kick`` times its size the wrong way, because the summing nodes jump and Ci
+carries the jump to the outputs, and then closes as
+dE/dt = -S tanh(E / (S tau)), which slews far out and is linear near the end:
+
+    E(W) = S tau asinh(sinh((1 + kick) |step| / (S tau)) exp(-W / tau))
+
+with S and tau taken apart for rising and falling steps and W the ph2 time
+after the kick's peak. Only the share ``k = r beta`` of that error stays in the
+integrator. The rest is charge still on the top plates at the end of ph2,
+which the ph1 reset removes, while the ota settles again onto Ci.
+
+Parameters
+~~~~~~~~~~
+
+Values from ``signoff sim signoff/vestrim.toml model --corner CORNER -j 1
+--samples 0`` (``model.params`` in each run folder), int1 extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - unit capacitance (fF)
+     - ``benches/char_unit_cap.sp``, one 1.85 um MIM
+     - 8.000
+     - 9.788
+     - 6.460
+   * - Cs1, Cdac1, Ci1 a side (fF)
+     - unit counts and extracted couplings in $SIGNOFF_NETLIST
+     - 1015.6, 1015.0, 6087.3
+     - 1230.1, 1229.5, 7374.3
+     - 830.7, 830.1, 4978.2
+   * - a1 input, a1 dac
+     - Cs1 / Ci1, Cdac1 / Ci1
+     - 0.16683, 0.16674
+     - 0.16681, 0.16673
+     - 0.16687, 0.16675
+   * - r1 (top plates over Ci1)
+     - the same netlist
+     - 0.3427
+     - 0.3411
+     - 0.3448
+   * - a2, b2, r2
+     - Cs2, Cdac2, Ci2 of ``spice/int2.spice`` (schematic)
+     - 0.5, 0.16667, 0.6875
+     - 0.5, 0.16667, 0.6837
+     - 0.5, 0.16667, 0.6925
+   * - int1 gain mid-swing, least (dB)
+     - ``benches/int1_gain.sp`` staircase, fitted; fit error 5, 20, 21 uV
+     - 69.8, 67.7 at +0.60 V
+     - 70.0, 67.0 at -0.08 V
+     - 67.1, 64.6 at +0.60 V
+   * - int2 gain (dB)
+     - ``ota2_ac`` dc loop gain over int2's beta
+     - 69.7
+     - 70.9
+     - 68.2
+   * - int1 kick
+     - ``benches/char_int1_step.sp``, median of five steps
+     - 1.63
+     - 1.83
+     - 1.52
+   * - int1 rise S (V/us), tau (ns)
+     - the same, fitted to the closing of each step
+     - 13.1, 6.86
+     - 11.4, 6.71
+     - 16.1, 6.71
+   * - int1 fall S (V/us), tau (ns)
+     - the same
+     - 18.6, 7.96
+     - 15.6, 6.57
+     - 23.5, 7.63
+   * - int1 error kept, k1
+     - r1 times int1's beta (0.732, 0.735, 0.728)
+     - 0.251
+     - 0.251
+     - 0.251
+   * - int2 kick, rise S, fall S
+     - ``benches/char_int2_step.sp``, ota2 in its ph2 network
+     - 0.99, 51, 50
+     - 1.04, 40, 38
+     - 0.92, 67, 65
+   * - clip, int1 and int2 (V)
+     - ``benches/char_ota_swing.sp``, output where the open-loop gain falls to 40 dB
+     - 1.039, 1.048
+     - 1.100, 1.091
+     - 0.957, 0.977
+   * - comparator trip points (mV)
+     - ``benches/comp_offset.sp``, no mismatch
+     - +0.1, -0.1
+     - +0.1, -0.1
+     - +0.1, -0.1
+   * - trim weights
+     - ``benches/trim_weights.sp`` (trim_search only)
+     - see trim_search
+     - see trim_search
+     - not run
+   * - ota1 offset
+     - 0; trim_search sets it to plus and minus its three-sigma value
+     - 0
+     - 0
+     - 0
+   * - kT/C, per sample (uV at the input)
+     - 4 k T C_top / Cs1^2, both phases and sides, C_top all the top-plate capacitance
+     - 183
+     - 146
+     - 222
+   * - ota1 thermal, per sample (uV)
+     - ``benches/char_ota1_noise.sp``: output density, times beta, times C_top / Cs1
+     - 243
+     - 189
+     - 297
+   * - ota1 flicker in band (uV)
+     - the same, from 625 Hz to 20 kHz above the 1 MHz floor, entered as white
+       noise of the same in-band power
+     - 27.7
+     - 25.5
+     - 29.1
+
+The ideal file holds a1 = 1/6 for input and dac, a2 = 1/2, b2 = 1/6, nominal
+weights, no error polynomial, a tau of 0 (settled at once), clip levels of
+100 V, trip points of 0 and no noise.
+
+Settling term of the first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota1_ac's unity-gain frequency (29.8, 29.5 and 33.4 MHz) would give a tau of
+5.3, 5.4 and 4.8 ns. The tails of the step runs on the extracted int1 close
+with 6.6 to 8.0 ns, so the model takes tau, with the slew rates and the kick,
+from the step deck. Each step of that deck was read at the end of ph2 on the
+summing nodes, less their static value at the end of the next ph1, against
+beta times the model's output error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (V)
+     - tt deck / model (mV)
+     - ss deck / model (mV)
+     - ff deck / model (mV)
+   * - -0.40
+     - 0.604 / 0.775
+     - 4.98 / 2.29
+     - 0.073 / 0.118
+   * - -0.30
+     - 0.414 / 0.131
+     - 2.80 / 0.150
+     - 0.044 / 0.029
+   * - +0.40 (+0.36 at ss)
+     - 11.5 / 6.55
+     - 98.6 / 28.6
+     - 1.00 / 0.555
+   * - -0.14
+     - 0.003 / 0.008
+     - 0.003 / 0.002
+     - 0.003 / 0.003
+   * - +0.26
+     - 0.236 / 0.123
+     - 1.44 / 0.640
+     - 0.044 / 0.021
+
+The term is within a factor of two to three at tt and ff. At ss it is low by
+3.4 on the large rising step and by 19 on the -0.3 V step, so the ss figures
+below flatter the circuit. In the loop at +0.3 FS (``model_match``'s input,
+noise off) the model ends ph2 with at most 0.12, 0.63 and 0.02 mV of dynamic
+error on the summing nodes, and 0.27, 0.75 and 0.20 mV with the static error
+e(x1) added. ``loop_dc`` on the extracted int1 gives 0.355, 1.304 and 0.202 mV
+(design notes, settling section) and 0.363 and 1.416 mV in the model_match runs
+below. The model is therefore within a factor of 1.9 of the transistor loop,
+and low.
+
+Amplitude sweep and peak SNDR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vestrim.toml model --corner CORNER -j 1 --samples 0``:
+2**16 cycles after 512 settling cycles, a coherent tone of 63 cycles (4.92
+kHz), clipping on, every noise source on, SNDR by ``measure.spectrum.sndr_db``
+in 20 kHz. ``sweep.txt`` and ``spectrum.txt`` (the spectrum at the peak: every
+bin to 40 kHz, then the largest bin of 400 log-spaced bands to 2.56 MHz) are in
+each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (dBFS)
+     - ideal.params, no noise
+     - tt
+     - ss
+     - ff
+   * - -60
+     - 30.5
+     - 25.5
+     - 27.7
+     - 25.0
+   * - -40
+     - 49.8
+     - 46.3
+     - 47.1
+     - 45.7
+   * - -20
+     - 72.7
+     - 66.7
+     - 67.2
+     - 65.5
+   * - -15
+     - 77.8
+     - 71.4
+     - 72.7
+     - 71.0
+   * - -12
+     - 79.4
+     - 74.0
+     - 72.2
+     - 73.9
+   * - -10
+     - 82.8
+     - 75.9
+     - 71.1
+     - 75.8
+   * - -8
+     - 85.5
+     - 77.7
+     - 68.7
+     - 78.2
+   * - -6
+     - 84.3
+     - 78.2
+     - 65.0
+     - 79.1
+   * - -5
+     - 84.4
+     - 79.0
+     - 62.8
+     - 79.9
+   * - -4
+     - 84.4
+     - 78.8
+     - 60.7
+     - 79.8
+   * - -3
+     - 83.2
+     - 78.1
+     - 58.5
+     - 79.8
+   * - -2
+     - 79.3
+     - 76.1
+     - 56.9
+     - 77.6
+   * - Peak (dB) at (dBFS)
+     - 85.5 at -8
+     - 79.0 at -5
+     - 72.7 at -15
+     - 79.9 at -5
+
+The ideal column is ``python3 -m model.sweep --params model/ideal.params``
+with ``SIGNOFF_DIR`` in the run folder; its 85.5 dB is the ideal loop's
+85.9 dB within the spread of a 2**16 record. The ``sndr`` row (80 dB) is
+missed at all three corners: by 1.0 dB at tt, 7.3 dB at ss and 0.07 dB at ff.
+At tt the spectrum at the peak has the tone at -9.2 dBFS in its largest bin,
+the second harmonic at -91.9 dBFS, the third at -106.3 dBFS, and a median
+in-band bin of -112.4 dBFS, so noise and not distortion sets the peak.
+
+Noise budget
+~~~~~~~~~~~~
+
+In-band rms at -4 dBFS, in uV (FS = 1.2 V), from the model bench's own runs.
+"No noise" is the model with every noise source off: quantisation with every
+other term of the loop. Each source alone is run at ten times its size, so it
+stands well above the rest, and is taken back by ten after the noiseless
+power is removed. The architecture's budget is at 85 C, so ff is its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - quantisation (ideal loop, ideal.params)
+     - 29
+     - 32.1
+     - 32.1
+     - 32.1
+   * - no noise, the model at the corner
+     - 29
+     - 57.1
+     - 495.9
+     - 27.6
+   * - kT/C of Cs1 and Cdac1
+     - 18
+     - 15.1
+     - 14.1
+     - 17.9
+   * - ota1 thermal
+     - 14
+     - 19.4
+     - 18.0
+     - 23.9
+   * - ota1 flicker
+     - 8
+     - 25.9
+     - 26.6
+     - 27.1
+   * - all on
+     - 37 (39 at ff)
+     - 61.4
+     - 493.0
+     - 54.7
+
+Three budget lines are missed. ota1's flicker is three times its budget at
+every corner, and no correlated double sampling removes it, because the top
+plates reset to VCMI and not to the summing nodes. ota1's thermal noise is 1.3
+to 1.7 times its budget. The input-referred floor is 19.6, 16.3 and 21.9 nV per
+root hertz at 1 MHz, and the sampled noise then grows by C_top / Cs1 = 2.05. The
+noiseless loop at tt and ss is far above the ideal loop's quantisation noise
+because ota1's settling depends on the step. With int1's settling term off,
+the noiseless figure at tt falls from 57 to 39 uV (a scratch run of the same
+parameters).
+
+model_match
+~~~~~~~~~~~
+
+``signoff sim signoff/vestrim.toml model_match --corner CORNER -j 1 --samples
+0`` runs ``benches/loop_dc.sp`` through the header and netlist, then the model
+at +0.3 FS and code 0 from zero states, counting the same cycles 32 to 287.
+The model's noise is off, because the transient is noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor mean
+     - Model mean
+     - mean_diff_fs (limit 0.02)
+     - End of ph2, loop_dc / model dynamic (mV)
+   * - tt_027C_1v80
+     - 0.30469
+     - 0.29688
+     - 0.0078
+     - 0.363 / 0.123
+   * - ss_n40C_1v62
+     - 0.29688
+     - 0.29688
+     - 0
+     - 1.416 / 0.627
+
+One count of 256 cycles is 0.0078 FS.
+
+trim_search
+~~~~~~~~~~~
+
+``signoff sim signoff/vestrim.toml trim_search --corner CORNER -j 1 --samples
+0`` characterises with ``trim_weights.sp`` and ota1's offset spread, then runs
+``tb/trim_search_tb.sv`` with ``rtl/trim_sar.sv`` and the model over 55 bridge
+offsets (every 1% from -25% to +25% FS, and +1.025%, +21.10%, -22.75% and
+11/120), each with ota1's offset at plus and minus |mean| + 3 sigma of 30
+mismatch samples of ``benches/ota1_offset.sp``'s network (seeds 1 to 30). The
+residual is the bitstream mean over 2**14 cycles with the code found. Noise is
+on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - ota1 offset mean, sigma, mean plus 3 sigma (mV)
+     - -0.10, 1.93, 5.90
+     - -0.10, 1.90, 5.78
+   * - trim weights +1, +2, +4, +8, +16 (units)
+     - 0.995, 1.994, 3.989, 7.990, 15.974
+     - 1.046, 2.010, 3.971, 8.012, 15.879
+   * - trim weights -1, -2, -4, -8, -16 (units)
+     - -1.033, -2.036, -4.034, -8.032, -16.019
+     - -0.942, -1.986, -3.979, -8.026, -15.898
+   * - cases
+     - 110
+     - 110
+   * - residual_max_fs (limit 0.01)
+     - 0.00549
+     - 0.00562
+   * - worst case: bridge (FS), ota1 offset (mV)
+     - -0.16, +5.90
+     - +0.15, -5.78
+
+The search rounds to the nearest code, so the residual is half a step (0.42%
+FS) plus the 1,024-cycle window's error, as in the ideal loop.
+
+The model fault
+~~~~~~~~~~~~~~~
+
+``tests/faults/ota1_bias_half.patch`` draws ota1's bias feed ib1 in
+``spice/bias.spice`` with five units of xn3 in place of ten, as ib2 is drawn.
+ota1 then runs on half its bias. Applied to a copy of the project and run with
+``signoff sim signoff/vestrim.toml model --corner ff_085C_1v98 -j 1 --samples
+0`` from that copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_085C_1v98
+     - Without the fault
+     - With it
+   * - ota1_ac unity-gain frequency (MHz)
+     - 33.4
+     - 17.3
+   * - int1 gain mid-swing (dB), staircase on the extracted int1
+     - 67.1
+     - 63.2
+   * - int1 slew rise / fall (V/us), step deck
+     - 16.1 / 23.5
+     - 8.3 / 9.8
+   * - int1 tau rise / fall (ns)
+     - 6.7 / 7.6
+     - 11.7 / 13.0
+   * - peak_sndr_db, noise on
+     - 79.93 at -5 dBFS
+     - 56.91 at -20 dBFS
+
+Because the sndr row is already missed at every corner without the fault, the
+fault's run does not yet show the row turning from pass to fail; it shows the
+figure falling by 23 dB.
+
+CPU time of the model benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One ngspice thread a run, with two runs at once and other simulations beside
+them, so the machine's load was 2 to 5. CPU time is the
+bench's own children (``characterise_cpu_s``, ``bench_cpu_s``), from the last
+runs of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or deck
+     - tt_027C_1v80 (s)
+     - ss_n40C_1v62 (s)
+     - ff_085C_1v98 (s)
+   * - ``int1_gain`` staircase (extracted int1)
+     - 60.5
+     - 54.4
+     - 62.5
+   * - ``char_int1_step`` (extracted int1)
+     - 31.8
+     - 27.3
+     - 31.8
+   * - ``comp_offset``
+     - 5.1
+     - 4.6
+     - 4.7
+   * - ``char_ota_swing``
+     - 3.2
+     - 9.8
+     - 4.8
+   * - ``ota1_ac``, ``ota2_ac``, ``char_int2_step``, ``char_ota1_noise``, ``char_unit_cap``
+     - 4.6
+     - 5.7
+     - 5.9
+   * - characterisation for model and model_match
+     - 105.3
+     - 101.9
+     - 109.8
+   * - ``model`` bench in all (25 model runs of 65,536 cycles, 64 to 72 s)
+     - 176.4
+     - 173.6
+     - 176.4
+   * - ``model_match`` (``loop_dc`` alone)
+     - 912 (712), an earlier run
+     - 673 (488)
+     - not run
+   * - ``trim_search`` in all (characterisation; ``trim_weights``; 30 offset samples)
+     - 357 (258; 150; 15.3)
+     - 386 (289; 174; 18.3)
+     - not run
+
+trim_search's characterisation meets its 260 s at tt and misses it by 11% at
+ss, where ``trim_weights`` alone takes 174 s. The characterisation for model
+and model_match meets its 100 s at light load (96 s in an earlier tt run
+with the machine at a load of 1.5) and misses it by up to 10% under the load
+above; the staircase, which the row int1_gain needs as it is, is more than
+half of it.
+
+Model history
+~~~~~~~~~~~~~
+
+The peak SNDR at tt moved with the model, not with the circuit, and each change
+was a correction:
+
+- The first settling term slewed at one rate and then settled linearly, and
+  carried the whole output error at the end of ph2 into x1: 73.9 dB at tt.
+- The tanh closing with rates apart for rising and falling steps, and only
+  r beta of the output error kept in the integrator: 78.8 dB.
+- The noise deck fed ota1 from ib2 (5 uA) in place of ib1 (10 uA), which
+  raised the flicker and thermal terms; with ib1: 79.0 dB.
+
+CI time with the model and the trim logic
+-----------------------------------------
+
+The clean-clone CI run of commit 52415c4 took 2,149 s on 8 cores and 198.6 CPU
+minutes, against 134.1 CPU minutes for commit 4e3e01f before the model, the
+logic and their faults. That is over the 180 CPU minutes that CI is held to,
+so a machine of 2 cores would need about 100 minutes of its 120, and the row
+stands on the pending list. The new benches took, by their own printed CPU
+time in that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_027C_1v80 (s)
+     - ss_n40C_1v62 (s)
+     - ff_085C_1v98 (s)
+   * - ``model`` (characterisation within it)
+     - 190 (127)
+     - 249 (180)
+     - 184 (122)
+   * - ``model_match``, ``loop_dc``'s transient and the characterisation
+     - 606 and 130
+     - 618 and 186
+     - 501 and 143
+   * - ``trim_search`` (characterisation within it)
+     - 418 (316)
+     - 486 (375)
+     - 384 (295)
+
+The fault ``ota1_bias_half`` reruns ``model`` at every corner (about 10 CPU
+minutes), the flow took about 2 minutes, and ``trim_bench``, ``trim_reset``
+and the logic fault under half a minute together. The largest shares of the
+whole run are the transient loops on the extracted int1 (``loop_dc``,
+``loop_trim`` and ``model_match``, about 60 CPU minutes), the 30 samples of
+``int1_gain`` (about 27) and ``trim_weights`` with its two faults and inside
+``trim_search`` (about 30). Not yet tried: loading ``trim_weights`` with
+int2's sampling network in place of the whole int2, as ``int1_gain`` is.
+
+A step bound of 8 ns in place of 4 ns was tried on ``loop_dc`` at tt on the
+extracted int1 (a scratch copy of the deck, ``signoff sim … --corner
+tt_027C_1v80 -j 1 --samples 0``). It had used 13 CPU minutes, more than the
+whole run at 4 ns, when it was stopped, so the 4 ns bound stays.
+
+Measurement code
+----------------
+
+``measure/decimate.py`` (sinc3 by 128), ``measure/spectrum.py`` (FFT SNDR with
+a 7-term Blackman-Harris window, the peak bin ±7 as signal, bins 0 to 7 as DC,
+noise and distortion over every other bin to 20 kHz) and
+``bitstream.record_mean`` carry 91 pytest cases (about 2 s). In those cases
+the ideal loop of the architecture, run in numpy, peaks at 85.94 dB at -4
+dBFS on 2**16 cycles with 27.0 uV in band (FS = 1.2 V), which the plan's 85.9
+dB agrees with. The plan's review also gives 24 uV for the same loop at -4
+dBFS, which would be about 87 dB, and its budget takes 29 uV, so the 24 uV
+figure does not belong to that loop. A record of 2**18 cycles
+gives 85.66 dB and 27.9 uV. SNDR taken after the sinc3 reads 4 to 5 dB high,
+because the filter's droop of 11.7 dB at 20 kHz hides the noise near the band
+edge, so the model benches take the SNDR of the bitstream itself.

@@ -54,6 +54,10 @@ above cmfb1 and ota1, the Cs1 and Cdac1 array above the top-plate switches,
 the bootstrapped switches and the DAC group switches, and int1's pins along
 the bottom edge.
 
+The datasheet, with the pins, the electrical table over the corners, the
+plots and the tester procedure, is [doc/datasheet.rst](doc/datasheet.rst).
+The trim logic is described in [doc/trim_logic.rst](doc/trim_logic.rst).
+
 The sizing tables (gm/ID, switch on-resistance, gate delay) come from
 `sizing/` (`make tables`, into `build/sizing/`), and every device size in
 `spice/` cites them. The design notes (doc/design_notes.rst) and the design
@@ -62,13 +66,16 @@ review (doc/design_review.rst) keep what was learned and what was checked.
 ## Results
 
 The figures below come from `signoff run` on both configurations in the CI
-run of commit 4e3e01f on a clean clone (`.ci/run`: report.json, spec/values.csv
+run of commit 52415c4 on a clean clone (`.ci/run`: report.json, spec/values.csv
 and the run folders under build/signoff/int1/ and build/signoff/vestrim/).
-That run took 1,323 s on 8 cores and 134.1 CPU minutes. Corners are
+That run took 2,149 s on 8 cores and 198.6 CPU minutes, over the 180 CPU
+minutes that CI is held to (listed as pending). Corners are
 tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows give the
 mean ± 3 sigma of 30 samples. The netlist column says what int1 was in the
 bench: **ext.** is int1's extraction from `layout/int1.py` with every other
-cell schematic, **sch.** is a block bench on the schematic. signoff's own
+cell schematic, **sch.** is a block bench on the schematic, **model** is the
+real-number model with that corner's block parameters (characterised in the
+same bench on the ext. netlist) and noise estimated from .noise and kT/C. signoff's own
 table labels every row of signoff/vestrim.toml "schematic", while each run's
 cells.spice there holds int1's 848 extracted coupling capacitors, so the
 column below follows the netlists.
@@ -97,15 +104,26 @@ column below follows the netlists.
 | bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.31 / 1.22 | 1.26 / 1.01 | 1.47 / 1.26 | sch. |
 | comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.1 to 9.8 | -9.9 to 8.8 | sch. |
 | comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 | sch. |
-| sndr, trim_residual, model_match | | not built: the model and the trim search | | | |
-| logic_bench, logic_reset, logic_*_slack, logic_route | | not built: the trim logic | | | |
+| sndr, peak SNDR in 20 kHz (pending) | ≥ 80 dB | **79.0** at -5 dBFS | **72.7** at -15 dBFS | **79.9** at -5 dBFS | model |
+| sndr_stretch (printed, gates nothing) | ≥ 86 dB | 79.0 | 72.7 | 79.9 | model |
+| model_match, 256-cycle mean, model against transistors | ≤ 0.02 FS | 0.0078 | 0 | 0 | model, ext. |
+| trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0055 | 0.0056 | 0.0059 | model with trim_sar |
+| logic_bench, failed checks of trim_bench (396 checks) | 0 | 0 | | | RTL, ideal model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and mapped netlist |
+| logic_setup_slack / logic_hold_slack, slow and fast corners, 5% derate | ≥ 0 ns | 18.29 / 0.0995 | | | routed layout |
+| logic_route, detailed-route and antenna violations | 0 | 0 | | | routed layout |
 
 The drawn int1 passes KLayout's and Magic's DRC with no violation and matches
 its schematic in netgen (150 devices, 49 ports). It covers 59,144 um² and
 carries 3,341 fF of extracted wiring capacitance (signoff/int1.toml, SIGNOFF
 PASS).
 
-Two planted faults are caught by `trim_weight` at every corner:
+The planted logic fault `trim_sar_truncate` (a magnitude bit kept while more
+than 512 ones are counted) is caught by `logic_bench`. The model fault
+`ota1_bias_half` (half of ota1's bias feed left out of bias.spice) brings the
+model's peak SNDR at ff_085C_1v98 from 79.9 to 56.9 dB, but `sndr` already
+fails without it, so signoff cannot count that catch and the fault stands on
+the pending list. Two planted faults are caught by `trim_weight` at every corner:
 `swap_trim_groups` (the 8-unit and 16-unit groups on each other's code bits,
 7.995 to 8.053 units) and the layout fault `dac16_under_top_spines` (both
 16-unit feeds run under their top-plate spines, 0.304 to 0.665 units). The
@@ -116,8 +134,9 @@ stands in `signoff/pending`, which CI prints.
 ## Use
 
 Vestrim needs `signoff`, the project's sign-off command, together with
-ngspice, Magic, netgen, KLayout, the gdstk Python package and the sky130A kit
-under `$PDK_ROOT`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the gdstk and numpy Python packages
+and the sky130A kit under `$PDK_ROOT` (matplotlib only for `doc/plots.py`). Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure stands on the pending list (`signoff/pending`).
 
     make layout     # draws int1 into build/layout/int1.gds
