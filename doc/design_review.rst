@@ -62,8 +62,9 @@ First review
      - serious
      - The budget uses the loop's own quantisation noise, FS is 1.2 V and a1
        is 1/6. Peak SNDR comes from an amplitude sweep with clipping on.
-     - The ``sndr`` row and an ideal-loop model case near 85.9 dB. Not built
-       yet: they come with the model.
+     - The ``sndr`` row at every corner (missed, on the pending list) and the
+       ideal loop in ``tests/test_spectrum.py`` (85.2 dB at -6 dBFS) and in
+       ``model.sweep`` with ``model/ideal.params`` (85.5 dB peak).
    * - 5
      - ota1 was budgeted at exactly the 60 dB that all 30 mismatch samples
        must meet, and its NMOS cascodes sat at the edge of saturation with
@@ -87,8 +88,7 @@ First review
      - minor
      - The drawn int1 gets a configuration of kind analog with its own locked
        limits.
-     - ``signoff run signoff/int1.toml``. Not built yet: it comes with the
-       layout.
+     - ``signoff run signoff/int1.toml``: drc, lvs and pex items for int1.
 
 Second review
 -------------
@@ -114,7 +114,7 @@ part is not built yet.
      - serious
      - The trim logic gets LOAD and CODE[5:0], which set TRIM without a
        search (doc/trim_logic.rst).
-     - Reset, load and hold cases in the logic's testbench. Not built yet.
+     - Reset, load and hold cases in ``trim_bench`` (``logic_bench``).
    * - 2
      - Trim codes 0, +31 and -31 select no group or every group, so a swap of
        two trim bits, or a dead small group, passes ``dc_mean`` and
@@ -125,8 +125,8 @@ part is not built yet.
        8-unit and 16-unit groups is caught there; ``trim_mean`` cannot see it,
        because both of its codes select both groups.
      - The row ``trim_weight`` (every bit within 0.3 units of nominal) and the
-       fault ``swap_trim_groups``. Feeding the measured weights to the model
-       comes with the model.
+       fault ``swap_trim_groups``. ``trim_search`` feeds the weights measured
+       at its corner to the model.
    * - 3
      - The model omits the offset of ota1. With the top plates reset to VCMI,
        the offset adds (Cs1 + Cdac1) Vos a cycle, twice Vos at the input, and
@@ -134,8 +134,8 @@ part is not built yet.
      - serious
      - ota1's offset is budgeted at 9 mV at three sigma, which leaves 0.67% FS
        at a +25% bridge, and is measured with 30 mismatch samples.
-     - The row ``ota1_offset`` at every corner. Its use in the model, with
-       both signs, comes with the model.
+     - The row ``ota1_offset`` at every corner, and ``trim_search`` with
+       ota1's offset at plus and minus its three-sigma value.
    * - 4
      - START is not defined as a level or a pulse and is not synchronised. A
        tester that holds START until DONE would start a second search, and an
@@ -144,8 +144,7 @@ part is not built yet.
      - START passes through two flip-flops, a search starts only on its rising
        edge while idle, and DONE is cleared when START is accepted
        (doc/trim_logic.rst).
-     - A logic testbench case with START held high through DONE. Not built
-       yet.
+     - The START-held case of ``trim_bench`` (``logic_bench``).
    * - 5
      - Start-up was shown only for supply ramps of 0.1 and 10 us. A start-up
        that couples the supply edge through a capacitor injects 0.16 nA during
@@ -252,5 +251,5 @@ concrete case; the runs named beside it are recorded in the design notes.
      - serious
      - The tester procedure waits for DONE to fall and then rise, within
        6,240 cycles plus the synchroniser's delay.
-     - A logic testbench case (LOAD, then START). Not built yet: it comes
-       with the trim logic (``trim_logic`` on the pending list).
+     - The START-after-LOAD case of ``trim_bench`` (``logic_bench``), and
+       the tester procedure of the datasheet.
