@@ -48,14 +48,18 @@ def ideal(input_fs, trim_code):
     return input_fs - trim_code / 120
 
 
-def main(argv):
-    folder = records.run_folder(argv)
+def read_loop(folder):
+    """(mean, settings, first counted cycle) of a loop run's bits.txt and loop.txt."""
     settings = records.read_settings(folder / "loop.txt", ("input_fs", "trim_code", "vdd"))
     samples = records.read_table(folder / "bits.txt", 2, rows=COUNTED)
     cycles = [int(row[0]) for row in samples]
     if cycles != list(range(cycles[0], cycles[0] + COUNTED)):
         raise records.RecordError("bits.txt: cycles are not consecutive")
-    value = mean([row[1] for row in samples], settings["vdd"])
+    return mean([row[1] for row in samples], settings["vdd"]), settings, cycles[0]
+
+
+def main(argv):
+    value, settings, _ = read_loop(records.run_folder(argv))
     target = ideal(settings["input_fs"], settings["trim_code"])
     print(f"mean = {value:.6g}")
     print(f"mean_error_fs = {abs(value - target):.6g}")

@@ -23,6 +23,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import loopgain, records, staircase, trim  # noqa: E402
+from model import simulate  # noqa: E402
 
 FULL_SCALE = 1.2
 PERIOD = 195.3125e-9
@@ -507,7 +508,7 @@ def write_params(path, params):
     missing = [name for name in ORDER if name not in params]
     if missing or not all(math.isfinite(params[name]) for name in ORDER):
         raise Failure(f"parameters missing or not finite: {missing}")
-    path.write_text("".join(f"{name} {params[name]:.10g}\n" for name in ORDER))
+    simulate.write_params(path, {name: params[name] for name in ORDER})
 
 
 def print_cpu(cpu):

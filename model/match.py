@@ -20,21 +20,18 @@ from model import characterise, simulate  # noqa: E402
 
 INPUT_FS = 0.3
 FIRST = 32
-COUNTED = 256
-NOISE_SOURCES = ("noise_ktc_fs", "noise_ota1_thermal_fs", "noise_ota1_flicker_fs")
+COUNTED = bitstream.COUNTED
 FAILURES = (characterise.Failure, simulate.ModelError, records.RecordError, ValueError, KeyError, OSError)
 
 
 def transistor_mean(runner):
     """loop_dc's 256-cycle mean and its settling figures, as its post script reads them."""
     folder, _ = runner.run("loop_dc", "benches/loop_dc.sp")
-    settings = records.read_settings(folder / "loop.txt", ("input_fs", "trim_code", "vdd"))
+    mean, settings, first = bitstream.read_loop(folder)
     if settings["input_fs"] != INPUT_FS or settings["trim_code"] != 0:
         raise characterise.Failure("loop_dc no longer runs +0.3 FS at code 0")
-    samples = records.read_table(folder / "bits.txt", 2, rows=COUNTED)
-    if [int(row[0]) for row in samples] != list(range(FIRST, FIRST + COUNTED)):
+    if first != FIRST:
         raise characterise.Failure("loop_dc's counted cycles are not 32 to 287")
-    mean = bitstream.mean([row[1] for row in samples], settings["vdd"])
     time_axis, nets = settling.columns(records.read_table(folder / "settle.txt", 8))
     figures = settling.figures(time_axis, *nets, list(range(FIRST, FIRST + COUNTED)))
     return mean, figures
@@ -48,7 +45,7 @@ def main():
         mean_transistor, settle_figures = transistor_mean(runner)
         loop_cpu = sum(runner.cpu.values())
         params, figures, cpu = characterise.characterise(work / "characterise", with_trim=False)
-        quiet = dict(params, **{name: 0.0 for name in NOISE_SOURCES})
+        quiet = dict(params, **{name: 0.0 for name in simulate.NOISE_SOURCES})
         params_file = work / "model.params"
         characterise.write_params(params_file, quiet)
         vvp = simulate.compile_model(work / "model")

@@ -7,6 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 RATE = 5.12e6
+NOISE_SOURCES = ("noise_ktc_fs", "noise_ota1_thermal_fs", "noise_ota1_flicker_fs")
 
 
 class ModelError(Exception):

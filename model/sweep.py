@@ -29,7 +29,6 @@ AMPLITUDES = (-60, -50, -40, -30, -20, -15, -12, -10, -9, -8, -7, -6.5, -6, -5.5
               -3.5, -3, -2.5, -2)
 BUDGET_DBFS = -4
 BOOST = 10
-NOISE_SOURCES = ("noise_ktc_fs", "noise_ota1_thermal_fs", "noise_ota1_flicker_fs")
 SUMMARY_BINS = 400
 FAILURES = (characterise.Failure, simulate.ModelError, records.RecordError, ValueError, KeyError, OSError)
 
@@ -91,9 +90,9 @@ def main(argv=None):
 
         # noise budget at -4 dBFS: the model without noise, then each source alone at ten times
         # its size, so that it stands well above the rest, taken back by ten
-        quiet = dict(params, **{name: 0.0 for name in NOISE_SOURCES})
+        quiet = dict(params, **{name: 0.0 for name in simulate.NOISE_SOURCES})
         budget = {}
-        for label, source in (("noiseless", None),) + tuple(zip(("ktc", "ota1_thermal", "ota1_flicker"), NOISE_SOURCES)):
+        for label, source in (("noiseless", None),) + tuple(zip(("ktc", "ota1_thermal", "ota1_flicker"), simulate.NOISE_SOURCES)):
             trial = dict(quiet)
             if source:
                 trial[source] = BOOST * params[source]
