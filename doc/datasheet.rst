@@ -272,18 +272,26 @@ above and the design notes give the runs.
 
 .. image:: sndr.png
 
+Peak SNDR against input amplitude at the three corners, from the model with
+noise estimated from .noise and kT/C (``model`` bench, CI run of commit
+52415c4).
+
 .. image:: spectrum.png
 
 The spectrum is the model's bitstream at tt at -5 dBFS, 65,536 cycles with a
-7-term Blackman-Harris window.
+7-term Blackman-Harris window, from the same run.
 
 .. image:: power.png
+
+Supply power of the whole modulator over the counted window of ``loop_dc``,
+transistors with int1 extracted, from the same run.
 
 Layout of the first integrator
 ------------------------------
 
 The core of the first integrator (int1) is drawn: 59,144 um², 3,341 fF of
-extracted wiring, clean in KLayout's and Magic's DRC and matched in netgen.
+extracted wiring, clean in KLayout's and Magic's DRC and matched in netgen
+(``signoff run signoff/int1.toml`` in the CI run of commit 52415c4).
 
 .. image:: int1_layout.png
 

@@ -1952,3 +1952,17 @@ figure does not belong to that loop. A record of 2**18 cycles
 gives 85.66 dB and 27.9 uV. SNDR taken after the sinc3 reads 4 to 5 dB high,
 because the filter's droop of 11.7 dB at 20 kHz hides the noise near the band
 edge, so the model benches take the SNDR of the bitstream itself.
+
+Trim logic failures
+-------------------
+
+* The first flow run printed every slack as 0.0000, because
+  sta::worst_slack_cmd returns seconds. The report now formats it with
+  sta::format_time.
+* The first flow run took 5.6 CPU minutes with 8 threads, 3.5 of them in
+  global placement spinning on 208 cells. NUM_CORES = 1 brought it to 2.0.
+* Icarus 13 has no ``inside`` operator, so the blank-line test of the harness
+  compares characters.
+* With the bench's reference following its own trial code, one wrong decision
+  was reported again at every later step. Each decision is now judged on the
+  code that was applied in its window.

@@ -376,17 +376,3 @@ and 513 (negative), both threshold cases, and the model searches at +25%,
 -25%, 11/120, -15.20%, +17.92%, START held and START after LOAD. The residual
 check alone catches one of them (-15.20% gives -0.01033 FS), which matches the
 review's estimate that about 1% of offsets fail under truncation.
-
-Design failures
----------------
-
-* The first flow run printed every slack as 0.0000, because
-  sta::worst_slack_cmd returns seconds. The report now formats it with
-  sta::format_time.
-* The first flow run took 5.6 CPU minutes with 8 threads, 3.5 of them in
-  global placement spinning on 208 cells. NUM_CORES = 1 brought it to 2.0.
-* Icarus 13 has no ``inside`` operator, so the blank-line test of the harness
-  compares characters.
-* With the bench's reference following its own trial code, one wrong decision
-  was reported again at every later step. Each decision is now judged on the
-  code that was applied in its window.

@@ -116,7 +116,7 @@ column below follows the netlists.
 The drawn int1 passes KLayout's and Magic's DRC with no violation and matches
 its schematic in netgen (150 devices, 49 ports). It covers 59,144 um² and
 carries 3,341 fF of extracted wiring capacitance (signoff/int1.toml, SIGNOFF
-PASS).
+PASS, in the same CI run).
 
 The planted logic fault `trim_sar_truncate` (a magnitude bit kept while more
 than 512 ones are counted) is caught by `logic_bench`. The model fault
