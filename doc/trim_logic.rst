@@ -40,8 +40,7 @@ sets DONE on the same edge. START and LOAD edges during a search are consumed
 by the edge flop and have no effect, so a level still high when the search ends
 starts nothing. When both rise in the same cycle while idle, START wins. A
 START already high when reset is released counts as a rising edge, because
-the synchroniser leaves reset at 0. Neither of the last two behaviours is
-exercised by a bench.
+the synchroniser leaves reset at 0.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +107,9 @@ Command, from the project's root::
 
     signoff sim signoff/vestrim.toml trim_bench -j 1
 
-Result: 396 checks, ``failures = 0``. CPU time: 11 s. These figures were
-first taken against an earlier state of the model with the same ideal
-parameters; the figures of the CI run are in the README.
+Result: 422 checks, ``failures = 0``, in 7.7 s of CPU time (``bash tb/run.sh
+trim_bench``, the command that the bench runs, with the ideal parameters). The
+figures of the CI run are in the README.
 
 .. list-table:: Searches with the model, ideal loop
    :header-rows: 1
@@ -256,6 +255,17 @@ seen, and the window holds the given number of ones.
      - TRIM takes -17 with DONE at the second or third edge, TRIM is 0 or -17
        at every edge
      - passed
+   * - START and LOAD together
+     - after a LOAD of +9, LOAD raised with CODE = -22 and START a quarter
+       period later in the same cycle: DONE falls at the third edge, one search
+       follows (+22), TRIM never takes -22, and no load or search follows with
+       both held high for 2,080 cycles
+     - passed
+   * - START through reset
+     - START raised while RESET_N is low and held high to 2,080 cycles after
+       DONE: the search is taken at the fifth edge after release (-24), DONE
+       rises once after 6,240 cycles and stays high
+     - passed
 
 The bench was also run against six changed copies of the RTL (one-flop
 synchroniser, 15 discarded cycles, a START level in place of its edge, LOAD
@@ -370,9 +380,11 @@ patch applied::
 
     signoff sim signoff/vestrim.toml trim_bench -j 1
 
-gives ``failures = 20`` (row logic_bench missed) against 0 without it. The
-misses are the pattern cases with last counts 511 and 512 (positive) and 512
-and 513 (negative), both threshold cases, and the model searches at +25%,
--25%, 11/120, -15.20%, +17.92%, START held and START after LOAD. The residual
+gives ``failures = 22`` with ``bash tb/run.sh trim_bench`` in the patched copy
+(row logic_bench missed) against 0 without it. The misses are the pattern
+cases with last counts 511 and 512 (positive) and 512 and 513 (negative), both
+threshold cases, and the model searches at +25%, -25%, 11/120, -15.20%,
++17.92%, START held, START after LOAD, START and LOAD together (step 5 holds
++23) and START through reset (step 3 holds -28). The residual
 check alone catches one of them (-15.20% gives -0.01033 FS), which matches the
 review's estimate that about 1% of offsets fail under truncation.

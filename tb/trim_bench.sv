@@ -340,6 +340,47 @@ module trim_bench;
     hold_check("load at a clock edge: held", 100, 6'b110001, 1'b1);
     load = 1'b0;
 
+    // START and LOAD rising in one cycle
+    u = 0.183;
+    apply_reset;
+    load_code(6'b001001);
+    code = 6'b110110;
+    @(negedge clk);
+    load = 1'b1;
+    #(Period / 4) start = 1'b1;
+    begin : together
+      int loaded;
+      loaded = 0;
+      fork
+        search("start and load together", 3, 3, 1'b1);
+        repeat (3 + SearchCycles) begin
+          @(posedge clk);
+          #1;
+          if (trim === code) loaded++;
+        end
+      join
+      check(loaded == 0, $sformatf("start and load together: TRIM never at CODE (%0d edges)", loaded));
+    end
+    hold_check("start and load together: no load or search after it", 2 * StepCycles, found, 1'b1);
+    start = 1'b0;
+    load = 1'b0;
+    idle(4);
+
+    // START high through the release of reset
+    u = -0.196;
+    @(negedge clk);
+    reset_n = 1'b0;
+    #(Period / 4) start = 1'b1;
+    idle(3);
+    @(negedge clk);
+    reset_n = 1'b1;
+    // the reset synchroniser takes two edges, then START needs three more, so the
+    // search is taken at the fifth edge after release
+    search("start through reset", 5, 5, 1'b0);
+    hold_check("start through reset: one search only", 2 * StepCycles, found, 1'b1);
+    start = 1'b0;
+    hold_check("start through reset: released", 100, found, 1'b1);
+
     $display("%0d checks", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -108,7 +108,7 @@ column below follows the netlists.
 | sndr_stretch (printed, gates nothing) | ≥ 86 dB | 79.0 | 72.7 | 79.9 | model |
 | model_match, 256-cycle mean, model against transistors | ≤ 0.02 FS | 0.0078 | 0 | 0 | model, ext. |
 | trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0055 | 0.0056 | 0.0059 | model with trim_sar |
-| logic_bench, failed checks of trim_bench (396 checks) | 0 | 0 | | | RTL, ideal model |
+| logic_bench, failed checks of trim_bench (422 checks) | 0 | 0 | | | RTL, ideal model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and mapped netlist |
 | logic_setup_slack / logic_hold_slack, slow and fast corners, 5% derate | ≥ 0 ns | 18.29 / 0.0995 | | | routed layout |
 | logic_route, detailed-route and antenna violations | 0 | 0 | | | routed layout |
