@@ -15,11 +15,13 @@ xnrep vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd
 xpfeedn vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xnbiasc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pmos cascode bias: a vbref sink unit into a long diode, 5 uA/um at L 2 (gm/id 3.4,
-* VSG 1.58 V at tt), which leaves the top sources 0.28 V (ss) to 0.41 V (ff); the sink
-* runs in triode at ss, which is intended
+* pmos cascode bias: a vbref sink unit into a diode, which leaves the top sources 0.14 V
+* above vdsat at ss and 0.20 V at ff, 85 C and 1.62 V; the sink runs in triode at ss,
+* which is intended
+* with the diode at L 2 the cascodes reached the edge of saturation at ff, 85 C and
+* 1.62 V with an output at 1.1 V, as ota1's did
 xnfeedp vcp vbref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xpbiasc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbiasc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail, six units (15 uA): set by slew, since Ci2 first kicks the outputs the wrong way
 * and the largest ph2 step then slews about 1 V differential; vdsat 0.06 V leaves
