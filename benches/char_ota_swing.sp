@@ -23,7 +23,9 @@ bcmc2 cmc2 0 v = v(vbref2) + 100*((v(outp2) + v(outn2))/2 - 0.8)
 
 .control
 save inp1 inn1 outp1 outn1 inp2 inn2 outp2 outn2
-dc vtarget -1.4 1.4 0.02
+* the positive half alone, the otas being symmetric; each point of a dc sweep costs about
+* half a second under ngbehavior=hsa, so the step is coarse and the crossing interpolated
+dc vtarget 0.6 1.4 0.04
 * model/characterise.py reads where each open-loop gain falls
 let in1 = v(inp1) - v(inn1)
 let out1 = v(outp1) - v(outn1)

@@ -1,7 +1,9 @@
 int1_gain: first integrator walked across its swing, gain from the summing-node error
 .options num_threads=1 reltol=1e-5
 .param period=195.3125n
-.param hold=10
+* 14 held cycles: with 10, the output common mode of three of 30 mismatch samples at ss still
+* moved 0.5 mV a cycle on leaving the aided start, which measure/staircase.py refuses
+.param hold=14
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/bias.spice

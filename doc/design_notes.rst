@@ -966,7 +966,8 @@ The drawn first integrator
 ``layout/int1.py`` draws int1 with gdstk from three parts: ``layout/arrays.py``
 (the Cs1 and Cdac1 array of 123.3 by 94.8 um and the Ci1 array of 164.9 by
 144.8 um), ``layout/active.py`` (ota1, cmfb1, the bootstrapped switches and
-the switch rows, 233.1 by 40 um) and ``layout/base.py`` (layers, vias and the
+the switch rows, 258.5 by 50.7 um since the resize of ota1 for settling and
+noise) and ``layout/base.py`` (layers, vias and the
 MIM unit). The active part sits at the bottom. Ci1 stands above it at the
 left and the Cs1 and Cdac1 array beside it, both above a channel in which
 every net of the arrays has its own track and no track crosses another. The
@@ -980,7 +981,10 @@ on to dac_n89, dac_p89, the order of the switch columns below, so the channel
 needs no crossing. The top plates are strapped on met4 and met5, which no
 clock, reference or bottom-plate wire crosses. ota1's input pair is drawn
 as BAAB in units of two fingers, 16 fingers a side, in its own well tied to
-the tail, and its mirrors, sinks and cascodes are rows of equal units.
+the tail, and its mirrors, sinks and cascodes are rows of equal units. The
+sinks fill two rows, each with a group of fixed units on vbref and a group of
+common-mode units on cmc, fn and fp interleaved. The cell is 288.83 by 215.52
+um (62,249 um2).
 
 ``signoff run signoff/int1.toml`` checks the cell alone: KLayout's DRC deck
 and Magic's rules, LVS in netgen, a capacitance-only extraction, and
@@ -993,9 +997,13 @@ Wiring capacitance of the drawn int1
 Sum of the extracted coupling capacitance on a few nets, from Magic's
 extraction in ``signoff sim benches/crossings.toml int1_gain --corner
 ff_085C_1v62 -j 1 --samples 0`` (the wiring does not depend on the corner).
-The whole cell has 3,342 fF of wiring capacitance. These figures come from
+The whole cell had 3,342 fF of wiring capacitance. These figures come from
 the layout before the cascode diode of ota1 was shortened; after that change
-the extraction gives 3,341 fF in all.
+the extraction gave 3,341 fF in all. After the resize of ota1 for settling
+and noise, ``signoff run signoff/int1.toml --only drc,lvs,pex`` extracts
+3,541 fF in all, with 715.2 and 692.1 fF on outp and outn and 470.4 and 472.1
+fF on sum_p and sum_n (summed by a scratch script over the extracted
+netlist). The longer cascode rows account for the rise on the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -1083,13 +1091,17 @@ their lines.
      - 56/0.5
      - 3.5/0.5, m=16
    * - ota1.spice
-     - NMOS cascodes
+     - NMOS cascodes (3/1, m=12 since the resize)
      - 6/0.5
      - 1.5/0.5, m=4
    * - ota1.spice
-     - PMOS cascodes
+     - PMOS cascodes (4/1, m=16 since the resize)
      - 20/0.5
      - 2.5/0.5, m=8
+   * - ota1.spice
+     - sinks, since the resize
+     - units of 3.2/2
+     - 3.2/5, m=10 fixed and 2.4/3.75, m=4 common-mode, a side
    * - bootstrap.spice
      - ``xswitch``
      - 3/0.15
@@ -1115,11 +1127,14 @@ their lines.
      - 13/0.15
      - 1.625/0.15, m=8
 
-cmfb1 draws every gate as one finger of the width in its schematic, so
-cmfb1.spice is unchanged. Every drawn total equals the width that the sizing
+cmfb1 draws every gate as one finger of the width in its schematic. Its ph1
+and ph2 switches of one node share that node's diffusion column, and
+cmfb1.spice now gives each of them half of it (``ad = 0.145*w``, ``pd = w +
+0.29``), as the extraction does. Every drawn total equals the width that the sizing
 asked for. The gm/id, current density and VDSAT figures in the comments of
-ota1.spice come from the 5 um wide tables of ``sizing/gmid.py`` and were not
-recomputed for the finger widths.
+ota1.spice came from the 5 um wide tables of ``sizing/gmid.py``. Since the
+resize for settling and noise they come from operating points of the drawn
+fingers at tt, ss and ff (the scratch deck of that section).
 
 The multiplier was checked on a tiny deck (a scratch deck at tt, 27 C, run
 with ``ngspice -b``). A ``pfet_01v8`` of 2.5/0.5 at VSG 1.2 V and
@@ -1129,8 +1144,8 @@ times as much, the same as eight separate instances. An ``nfet_01v8`` of
 ``[gm]`` report the whole group, so the ``bias_ua`` print of ``ota1_ac`` keeps
 its meaning.
 
-LVS still matches (150 devices and 49 ports, the same as before) with DRC and
-extraction passing: ``make layout && signoff run signoff/int1.toml --only
+LVS still matched (150 devices and 49 ports, the same as before; 146 devices
+after the resize) with DRC and extraction passing: ``make layout && signoff run signoff/int1.toml --only
 drc,lvs,pex -v``.
 
 Cascode bias of the first OTA
@@ -1317,13 +1332,169 @@ extracted) give 64.61 to 67.24 dB, with the least gain between -0.16 and
 Open points of the first OTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- ota2 has the same cascode bias (a 0.42/2 diode). Whether it loses
-  saturation at ff, 85 C, 1.62 V was not checked.
-- Single-finger devices that share a diffusion column with a neighbour (the
-  sinks, the cmfb1 gates) keep the junctions of a lone device, twice what
-  the extraction gives.
+- The sinks, the replica ``xnrep``, the vcn feed ``xpfeedn`` and cmfb1's
+  switches are now written with the junctions of the drawn columns.
 - On the extracted int1 the output common mode still follows x1 by about
-  20 mV over the walk (0.798 to 0.819 V at ff_085C_1v62).
+  20 mV over the walk (0.798 to 0.819 V at ff_085C_1v62, before the resize
+  below).
+
+Cascode bias of the second OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota2 had the 0.42/2 diode that took ota1's PMOS cascode out of saturation. A
+scratch copy of ``benches/char_ota_swing.sp`` with the ota2 cascode's VDS
+and VDSAT saved (schematic, the crossing's supply and temperature on the ff
+models) gave 6 mV of margin on the cascode at -0.6 V differential at ff,
+85 C, 1.62 V, and 59.0 dB of open-loop gain there against 64.1 dB at
+ff_085C_1v98. With the diode at 0.42/1.25, as in ota1, the cascode keeps
+0.122 V and the gain is 63.5 dB. The top sources keep 0.14 V above VDSAT at
+ss (0.22 V before), and ota2_pm and cm2_pm at ss stay at 95.2 and 87.5
+degrees.
+
+Settling and noise of the first OTA
+-----------------------------------
+
+The model bench in the CI run of 52415c4 missed sndr at every corner: 79.0,
+72.7 and 79.9 dB at tt, ss and ff on the extracted int1. Two causes stood
+out.
+
+Settling
+   With every noise source off the model gave 57.1 uV in band at -4 dBFS at
+   tt and 495.9 uV at ss, against 32.1 uV for the ideal loop. int1's step
+   slewed at 13.1 and 18.6 V/us at tt (11.4 and 15.6 at ss), and its kick
+   first moved the output 1.6 to 1.8 times the step the wrong way, so a
+   0.33 V step of x1 spent most of ph2 slewing. In a folded cascode, while
+   the pair steers its whole tail into one fold node, that side's cascode
+   turns off and its output rises on the top source's current alone (15 uA),
+   while the other output falls on its sink's current less that of its top
+   source. The common-mode loop holds the outputs together, so the
+   differential step moves at about twice the smaller current.
+
+Noise
+   ``.noise`` of ota1 in its ph2 network, with every device's contribution
+   written out (a scratch copy of ``benches/char_ota1_noise.sp`` at tt,
+   schematic), put 74% of the output noise power at 1 kHz and at 1 MHz in
+   the NMOS sinks (fixed and common-mode, 3.2/2 units at gm/id 12 to 14),
+   12% in the input pair, 11% in the top sources and 3% in the NMOS
+   cascodes.
+
+Scratch runs of the model with that run's parameters, scaled, showed which
+terms to move (the model bench's sweep at eight amplitudes from -15 to
+-3 dBFS, 2**16 cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters of the 52415c4 run
+     - tt (dB)
+     - ss (dB)
+     - ff (dB)
+   * - as characterised
+     - 79.0
+     - 72.7
+     - 79.9
+   * - int1 slew rates times 1.5
+     -
+     - 81.9
+     -
+   * - int1 slew rates times 2
+     - 81.7
+     - 81.0
+     -
+   * - int1 kick 0
+     - 81.7
+     - 81.2
+     -
+   * - ota1 flicker times 0.5, thermal times 0.8
+     -
+     -
+     - 81.3
+   * - slew times 2, flicker times 0.69, thermal times 0.9
+     - 82.1
+     - 82.3
+     - 80.8
+
+Attempts at sndr
+~~~~~~~~~~~~~~~~
+
+Each attempt was judged first on an operating point and ``.noise`` of ota1
+alone (a scratch deck built on ``benches/char_ota1_noise.sp``, schematic,
+its output noise floor at 1 MHz and its flicker in band above that floor),
+on a scratch copy of ``benches/char_ota_swing.sp`` for the swing, and then
+with the block benches and the model bench on a scratch copy of the project
+in which int1 is simulated from its schematic (``signoff sim
+signoff/vestrim.toml BENCH --corner CORNER -j 1 --samples 0``). The drawn
+and extracted int1 came last.
+
+Attempt 1: twice the branch current, long sinks
+   Top sources of six units a side (30 uA, half the 60 uA tail), twelve
+   sinks a side of a new 3.2/5 unit (eight fixed, four common-mode, with the
+   replica and the vcp feed at L 5), PMOS cascodes of 16 fingers of 4/1,
+   NMOS cascodes of 8 fingers of 3/1, the vcn diode at 0.42/5 and the vcp
+   diode at 0.42/1.6. The long sinks run at gm/id 9 (ss) to 6.4 (ff) in
+   place of 14 to 10. On the schematic the output noise floor fell from 22.2
+   to 19.6 nV per root hertz at ss and the output flicker from 16.9 to
+   11.4 uV, and the model gave 81.6, 82.9 and 81.4 dB at tt, ss and ff
+   (81.4, 78.2 and 81.0 dB for the design before it on the same schematic
+   copy). Drawn and extracted (``signoff sim signoff/vestrim.toml model
+   --corner CORNER -j 1 --samples 0``) it gave 81.8, 82.2 and 81.4 dB, with
+   int1 slewing at 24.1 and 22.8 V/us at tt (19.7 at ss), sndr met at every
+   corner.
+
+   It failed elsewhere. ``int1_gain`` on the extracted int1 at ss fell from
+   67.00 to 64.58 dB, and one of six mismatch samples (``--samples 6``) was
+   refused by the staircase's check on the held rows: the output common
+   mode moved 0.65 mV there, with x1 held at 0.80 V and the common mode at
+   0.838 V. The fold nodes had risen to 0.33 V at ss, so the NMOS cascode of
+   an output at 0.4 V sat in triode (-5 mV of margin), and the 3.2/5
+   common-mode sinks put about 1 pF of gate on cmc, which slowed the
+   common-mode loop from 5.6 to 2.0 MHz at ss (``cm1_ac``). At ff the low
+   output kept no margin at 0.5 V and ota1's open-loop gain at ±0.6 V fell
+   from 63.4 to 53.5 dB.
+
+Attempt 2: the design now
+   From attempt 1, a tail of 16 units (80 uA), fourteen sinks a side (ten
+   fixed 3.2/5 units and four common-mode units of 2.4/3.75, the same W/L at
+   56% of the gate area), NMOS cascodes of 12 fingers and the vcn diode at
+   0.42/4. On the schematic the fold nodes sit at 0.30 V (ss) and 0.34 V
+   (ff), the NMOS cascode keeps 0.134 V at -0.6 V differential at ss and
+   0.050 V at ff, the sinks keep 0.116 and 0.070 V, the output noise floor
+   is 17.3 nV per root hertz at ss and 23.5 at ff, the common-mode loop
+   crosses at 3.0 MHz at ss with 94.5 degrees, and six mismatch samples of
+   ``int1_gain`` at ss give 68.8 to 70.4 dB (64.9 to 67.7 for attempt 1).
+   The model gives 82.4, 83.3 and 80.9 dB at tt, ss and ff on the schematic.
+   ota1 draws 165 uA at tt in place of 117 uA.
+
+Other variants were run on the way and not taken. The figures are from the
+scratch decks above, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - twice the branch current with the 3.2/2 sinks
+     - output noise floor up from 22.2 to 25.4 nV per root hertz at ss and
+       flicker from 16.9 to 19.3 uV
+   * - input pair at L 0.75
+     - output noise floor and flicker up by about 10% against the L 0.5
+       pair of the same variant
+   * - attempt 1 with 12 NMOS cascode fingers and the vcn diode at 0.42/4
+     - ff gain at ±0.6 V 59.6 dB, model 81.2 dB at tt and 80.8 dB at ff
+   * - sinks of 4.8/5, common-mode units of 3.6/3.75, vcn diode at 0.42/3.75
+     - NMOS cascode margin 0.152 V at ss, floor 29.1 nV per root hertz at ff,
+       model 80.1 dB at ff
+   * - common-mode units of 1.6/2.5 (attempt 1 otherwise)
+     - cm loop back at 5.1 MHz, flicker up by 22% at ss
+   * - attempt 2 with 8 NMOS cascode fingers and the diode at 0.42/4.25
+     - model 81.9, 82.6 and 80.8 dB, ff gain at ±0.6 V 57.3 dB
+
+The sampled thermal noise of an OTA in a switched-capacitor integrator is
+close to kT over its load, times the excess factor of the devices that load
+the fold nodes, and does not fall with more gm, because the noise bandwidth
+grows with it. The larger tail of attempt 2 therefore lowered the flicker
+and the density but moved the model's thermal term little (25.3 uV at ff
+against 25.3 uV for attempt 1).
 
 Real-number model of the modulator
 ----------------------------------

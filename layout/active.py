@@ -348,16 +348,10 @@ def ota(d, ox, oy, joins):
     """ota1 from (ox, oy); `joins` gives the x at its left that its cmc and
     vbref tracks reach. Returns its connection points."""
     out = {}
-    jump = {"outp": ox - 1.6, "outn": ox - 0.8, "vbref": ox + 8.0, "srcn": ox + 12.5,
-            "fn": ox + 19.0, "tail": ox + 30.0, "fp": ox + 41.0, "srcp": ox + 47.0,
-            "vcn": ox + 52.0, "vcp": ox + 57.5}
-
-    def reach(*nets):
-        return {net: (jump[net] - 0.2, jump[net] + 0.2) for net in nets}
 
     # pmos mirror units of two fingers of 2.33/1 on a shared vdd rail, the
     # vcn feed as a half unit at the end
-    units = ["srcn"] * 3 + ["tail"] * 6 + ["ibias", "vbref", "ibias"] + ["tail"] * 6 + ["srcp"] * 3
+    units = ["srcn"] * 6 + ["tail"] * 8 + ["ibias", "vbref", "ibias"] + ["tail"] * 8 + ["srcp"] * 6
     columns = ["vdd"]
     for unit in units:
         columns += [unit, "vdd"]
@@ -365,41 +359,74 @@ def ota(d, ox, oy, joins):
     mirror_bottom = oy + near_offset(2) + 0.16
     r5 = Row(d, "p", mirror_bottom + 2.33, flip=True)
     p1 = r5.add(ox, 2.33, 1.0, columns, ["ibias"] * (len(columns) - 1))
-    pbiasc = r5.add(p1.x1 + 0.6, 0.42, 1.25, ["vdd", "vcp"], ["vcp"])
+    pbiasc = r5.add(p1.x1 + 0.6, 0.42, 1.6, ["vdd", "vcp"], ["vcp"])
     right = pbiasc.x1 + 1.5
+
+    # the rows are centred on the vbref column of the mirror
+    cx = p1.column_x[2 * units.index("vbref") + 1]
+    jump = {"outp": ox - 1.6, "outn": ox - 0.8, "srcn": cx - 21.5, "vbref": cx - 9.0, "fn": cx - 5.0,
+            "tail": cx, "fp": cx + 5.0, "vcn": cx + 9.0, "srcp": cx + 21.5, "vcp": cx + 25.0, "cmc": cx + 29.0,
+            "outn_link": cx - 6.0, "outp_link": cx + 6.0}
+
+    def reach(*nets):
+        return {net: (jump[net] - 0.2, jump[net] + 0.2) for net in nets}
+
     r5.finish(["ibias", "vcp"], ["srcn", "srcp", "tail", "vbref", "vcn"], rail="vdd",
               reach={**reach("srcn", "srcp", "vbref", "vcn", "vcp", "tail"), "ibias": (ox, right)},
               rail_span=(ox, pbiasc.x1))
     vdd_rail = r5.rail
 
     # pmos cascodes
+    cascode = ["srcn", "outn"] * 8 + ["srcn"]
+    width = snap(CONTACT_GAP * 17 + 16.0)
     r4 = Row(d, "p", vdd_rail[3] + far_offset(2))
-    pcasn = r4.add(ox + 14.0, 2.5, 0.5, ["srcn", "outn"] * 4 + ["srcn"], ["vcp"] * 8)
-    pcasp = r4.add(ox + 39.4, 2.5, 0.5, ["srcp", "outp"] * 4 + ["srcp"], ["vcp"] * 8)
-    r4.finish(["outn", "vcp", "outp"], ["srcn", "srcp"], rail="vdd", rail_box=vdd_rail,
+    pcasn = r4.add(cx - 2.0 - width, 4.0, 1.0, cascode, ["vcp"] * 16)
+    pcasp = r4.add(cx + 2.0, 4.0, 1.0, [{"srcn": "srcp", "outn": "outp"}[net] for net in cascode], ["vcp"] * 16)
+    r4.finish(["vcp", "outn", None, "outp"], ["srcn", "srcp"], rail="vdd", rail_box=vdd_rail,
               reach={**reach("srcn", "srcp", "vcp"), "outn": (ox - 1.0, pcasn.x1), "outp": (ox - 1.8, pcasp.x1)})
     d.rect("nwell", ox - 0.3, mirror_bottom - 0.3, pbiasc.x1 + 0.3, pcasn.y1 + 0.3)
 
+    # the lower sink row stands on the vss rail of the nmos cascodes, so its place comes first
+    # ten fixed units a row take three drain columns of one side and two of the other,
+    # so the rows swap them to give each side ten
+    sink_pitch = CONTACT_GAP + 5.0
+    fixed_lower = ["vss", "fn", "vss", "fp", "vss", "fn", "vss", "fp", "vss", "fn", "vss"]
+    fixed_upper = [{"fn": "fp", "fp": "fn"}.get(net, net) for net in fixed_lower]
+    common = ["fn", "vss", "fp", "vss", "fn"]
+    common_width = snap(CONTACT_GAP * 5 + 3.75 * 4)
+    sink_x = snap(cx - (CONTACT_GAP * 12 + 5.0 * 11 + 0.6 + common_width) / 2)
+    common_x = snap(sink_x + CONTACT_GAP * 12 + 5.0 * 11 + 0.6)
+    feed_x = snap(sink_x + sink_pitch - 0.6 - CONTACT_GAP * 2 - 5.0)
+
     # nmos cascodes and the vcn diode
-    r3_bottom = r4.near["outp"] + 0.6 + near_offset(3)
-    r3 = Row(d, "n", r3_bottom + 1.5, flip=True)
-    ncasn = r3.add(ox + 22.0, 1.5, 0.5, ["fn", "outn"] * 2 + ["fn"], ["vcn"] * 4)
-    nbiasc = r3.add(ncasn.x1 + 0.6, 0.42, 3.5, ["vss", "vcn"], ["vcn"])
-    ncasp = r3.add(nbiasc.x1 + 0.6, 1.5, 0.5, ["fp", "outp"] * 2 + ["fp"], ["vcn"] * 4)
-    r3.finish(["outn", "vcn", "outp"], ["fn", "fp"], rail="vss",
-              reach={**reach("fn", "fp", "vcn"), "outn": (ox - 1.0, ncasn.x1), "outp": (ox - 1.8, ncasp.x1)},
-              rail_span=(ox + 5.5, ox + 54.5))
+    r3_bottom = r4.near["outp"] + 0.6 + near_offset(4)
+    r3 = Row(d, "n", r3_bottom + 3.0, flip=True)
+    nbiasc = r3.add(snap(cx - (CONTACT_GAP * 2 + 4.0) / 2), 0.42, 4.0, ["vss", "vcn"], ["vcn"])
+    width = snap(CONTACT_GAP * 13 + 12.0)
+    ncasn = r3.add(nbiasc.x0 - 0.6 - width, 3.0, 1.0, ["fn", "outn"] * 6 + ["fn"], ["vcn"] * 12)
+    ncasp = r3.add(nbiasc.x1 + 0.6, 3.0, 1.0, ["fp", "outp"] * 6 + ["fp"], ["vcn"] * 12)
+    sink_right = snap(common_x + common_width)
+    r3.finish(["vcn", "outn", None, "outp"], ["fn", "fp"], rail="vss",
+              reach={**reach("fn", "fp", "vcn"), "outn": span(jump["outn_link"]), "outp": span(jump["outp_link"])},
+              rail_span=(feed_x - 0.3, sink_right + 0.3))
     vss_rail = r3.rail
 
-    # sinks, one finger of 3.2/2 a unit
-    r2 = Row(d, "n", vss_rail[3] + far_offset(0))
-    sinks = ["vbref"] + ["vss", "fn", "vss", "fp"] * 3 + ["vss"]
-    n1 = r2.add(ox + 6.0, 3.2, 2.0, sinks, ["vbref"] * (len(sinks) - 1))
-    n2 = r2.add(n1.x1 + 0.6, 3.2, 2.0, ["fn", "vss", "fp", "vss", "fn", "vss", "fp"], ["cmc"] * 6)
-    r2.add(n2.x1 + 0.6, 2.0, 2.0, ["vss", "vcp"], ["vbref"])
-    r2.finish(["vbref", "cmc", "fn", "fp", "vcp"], rail="vss", rail_box=vss_rail,
-              reach={**reach("fn", "fp", "vcp"), "vbref": (joins["vbref"] - 0.2, n1.x1),
-                     "cmc": (joins["cmc"] - 0.2, n2.x1)})
+    # sinks in two rows: the replica and ten fixed units of 3.2/5, then the
+    # feed of vcp and ten more, each row ending in four common-mode units of 2.4/3.75
+    r2a = Row(d, "n", vss_rail[3] + far_offset(0))
+    r2a.add(sink_x, 3.2, 5.0, ["vbref"] + fixed_lower, ["vbref"] * len(fixed_lower))
+    r2a.add(common_x, 2.4, 3.75, common, ["cmc"] * 4)
+    r2a.finish(["vbref", "cmc", "fn", "fp"], rail="vss", rail_box=vss_rail,
+               reach={**reach("fn", "fp"), "vbref": (joins["vbref"] - 0.2, jump["vbref"] + 0.2),
+                      "cmc": (joins["cmc"] - 0.2, jump["cmc"] + 0.2)})
+
+    rail_bottom = r2a.near["fp"] + 0.16 + 0.3
+    r2b = Row(d, "n", rail_bottom + TAP + far_offset(0))
+    r2b.add(feed_x, 2.0, 5.0, ["vcp", "vss"], ["vbref"])
+    r2b.add(snap(sink_x + sink_pitch), 3.2, 5.0, fixed_upper, ["vbref"] * (len(fixed_upper) - 1))
+    r2b.add(common_x, 2.4, 3.75, common, ["cmc"] * 4)
+    r2b.finish(["vbref", "cmc", "fn", "fp", "vcp"], rail="vss",
+               reach=reach("fn", "fp", "vbref", "cmc", "vcp"), rail_span=(feed_x - 0.3, sink_right + 0.3))
 
     # input pair, BAAB in units of two fingers, in its own well tied to the tail
     columns, gates = [], []
@@ -407,10 +434,10 @@ def ota(d, ox, oy, joins):
         columns += ["tail", "fn" if unit == "A" else "fp"]
         gates += ["sum_p" if unit == "A" else "sum_n"] * 2
     columns.append("tail")
-    rail_bottom = r2.near["vcp"] + 0.16 + 0.3
+    rail_bottom = r2b.near["vcp"] + 0.16 + 0.3
     r1 = Row(d, "p", rail_bottom + TAP + far_offset(2))
-    pair = r1.add(ox + 17.2, 3.5, 0.5, columns, gates, pads="middle")
-    r1.finish([], ["fp", "fn"], rail="tail", reach=reach("fn", "fp"), own_pads=True)
+    pair = r1.add(snap(cx - (CONTACT_GAP * 33 + 0.5 * 32) / 2), 3.5, 0.5, columns, gates, pads="middle")
+    r1.finish([], ["fp", "fn"], rail="tail", reach=reach("fn", "fp", "tail"), own_pads=True)
     d.rect("nwell", pair.x0 - 0.3, rail_bottom - 0.3, pair.x1 + 0.3, pair.y1 + 0.3)
 
     # summing-node straps on met4, sum_n below and reaching further left
@@ -423,26 +450,32 @@ def ota(d, ox, oy, joins):
         out[net] = hwire(d, "met4", min(xs) - 0.25, max(xs) + 0.25, y, 0.6)
 
     # jumpers between the rows
-    jumper(d, jump["fn"], [(r1.far["fn"], "met2"), (r2.near["fn"], "met2"), (r3.far["fn"], "met2")])
-    jumper(d, jump["fp"], [(r1.far["fp"], "met2"), (r2.near["fp"], "met2"), (r3.far["fp"], "met2")])
+    for net in ("fn", "fp"):
+        jumper(d, jump[net], [(r1.far[net], "met2"), (r2b.near[net], "met2"), (r2a.near[net], "met2"),
+                              (r3.far[net], "met2")])
     jumper(d, jump["tail"], [(rail_centre(r1.rail), "met1"), (r5.far["tail"], "met2")])
-    jumper(d, jump["vbref"], [(r2.near["vbref"], "met2"), (r5.far["vbref"], "met2")])
+    jumper(d, jump["vbref"], [(r2b.near["vbref"], "met2"), (r2a.near["vbref"], "met2"), (r5.far["vbref"], "met2")])
+    jumper(d, jump["cmc"], [(r2b.near["cmc"], "met2"), (r2a.near["cmc"], "met2")])
     jumper(d, jump["vcn"], [(r3.near["vcn"], "met2"), (r5.far["vcn"], "met2")])
-    jumper(d, jump["vcp"], [(r2.near["vcp"], "met2"), (r4.near["vcp"], "met2"), (r5.near["vcp"], "met2")])
+    jumper(d, jump["vcp"], [(r2b.near["vcp"], "met2"), (r4.near["vcp"], "met2"), (r5.near["vcp"], "met2")])
     jumper(d, jump["srcn"], [(r4.far["srcn"], "met2"), (r5.far["srcn"], "met2")])
     jumper(d, jump["srcp"], [(r4.far["srcp"], "met2"), (r5.far["srcp"], "met2")])
+    # the outputs join their two rows over the devices and leave on the lower row alone
     for net in ("outp", "outn"):
-        jumper(d, jump[net], [(r3.near[net], "met2"), (r4.near[net], "met2")])
+        jumper(d, jump[net + "_link"], [(r3.near[net], "met2"), (r4.near[net], "met2")])
+        stack(d, jump[net], r4.near[net], "met2", "met3")
         out[net] = (jump[net], r4.near[net])
 
-    # supplies leave past the right end of the rows
+    # supplies leave past the right end of the rows; the upper sink rail joins the lower one there
     x_vdd, x_vss = snap(pbiasc.x1 + 0.8), snap(pbiasc.x1 + 2.1)
     hwire(d, "met1", vdd_rail[2], x_vdd + 0.115, rail_centre(vdd_rail), TAP)
     hwire(d, "met1", vss_rail[2], x_vss + 0.115, rail_centre(vss_rail), TAP)
+    hwire(d, "met1", r2b.rail[2], x_vss + 0.115, rail_centre(r2b.rail), TAP)
+    vwire(d, "met1", x_vss, rail_centre(vss_rail), rail_centre(r2b.rail), STRIP)
     out["drops"] = [("vdd", x_vdd, rail_centre(vdd_rail), "met1"), ("vss", x_vss, rail_centre(vss_rail), "met1"),
                     ("ibias", right - 0.16, r5.near["ibias"], "met2")]
-    out["cmc"] = r2.near["cmc"]
-    out["vbref"] = r2.near["vbref"]
+    out["cmc"] = r2a.near["cmc"]
+    out["vbref"] = r2a.near["vbref"]
     out["strap"] = strap
     out["top"] = strap["sum_p"] + 0.3
     out["right"] = x_vss + 0.3

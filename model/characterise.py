@@ -233,12 +233,20 @@ def loop_figures(runner, name, deck):
 
 
 def swing_limits(drive, output):
-    """Least and largest output where the incremental gain is still SWING_GAIN or more."""
-    gain = np.gradient(output, drive)
-    kept = np.flatnonzero(gain >= SWING_GAIN)
-    if kept.size == 0 or kept[0] == 0 or kept[-1] == drive.size - 1:
-        raise Failure("the swing sweep does not reach the ends of the output range")
-    return float(output[kept[0]]), float(output[kept[-1]])
+    """(-limit, limit): the output where the incremental gain falls through SWING_GAIN.
+
+    The sweep covers the positive half; the gain of each interval is placed at its middle
+    and the crossing is interpolated in log gain.
+    """
+    gain = np.diff(output) / np.diff(drive)
+    middle = (output[1:] + output[:-1]) / 2
+    below = np.flatnonzero(gain < SWING_GAIN)
+    if below.size == 0 or below[0] == 0:
+        raise Failure("the swing sweep does not cross 40 dB of open-loop gain")
+    k = below[0]
+    share = math.log(gain[k - 1] / SWING_GAIN) / math.log(gain[k - 1] / gain[k])
+    limit = float(middle[k - 1] + share * (middle[k] - middle[k - 1]))
+    return -limit, limit
 
 
 def error_fit(x1, error):
