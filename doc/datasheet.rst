@@ -155,12 +155,12 @@ Restoring the code at power-up
 .. image:: trim.png
 
 The points use the weights that ``trim_weights`` measured on the extracted
-int1 at tt in the CI run of commit 52415c4; the line is the nominal k/120.
+int1 at tt in the CI run of commit a6d86ae; the line is the nominal k/120.
 
 Electrical characteristics
 --------------------------
 
-Figures are from the CI run of commit 52415c4 on a clean clone (``.ci/run``,
+Figures are from the CI run of commit a6d86ae on a clean clone (``.ci/run``,
 ``signoff run signoff/vestrim.toml`` and ``signoff run signoff/int1.toml``).
 The source column says what made each figure: **ext.** is the transistor
 circuit with int1 as its extraction, **sch.** a block bench on the schematic,
@@ -179,27 +179,27 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      - Source
    * - Peak SNDR in 20 kHz
      - ≥ 80 dB
-     - **79.0** at -5 dBFS
-     - **72.7** at -15 dBFS
-     - **79.9** at -5 dBFS
+     - 81.6 at -3.5 dBFS
+     - 81.9 at -6.5 dBFS
+     - 80.7 at -3.5 dBFS
      - model
    * - Bitstream mean error at +0.3 FS, code 0
      - ≤ 0.03 FS
      - 0.0047
      - 0.0031
-     - 0.0031
+     - 0.0047
      - ext.
    * - Model against transistors, 256-cycle mean
      - ≤ 0.02 FS
      - 0.0078
      - 0
-     - 0
+     - 0.0078
      - model, ext.
    * - Residual offset after trim, bridge ±25% FS
      - ≤ 0.01 FS
-     - 0.0055
+     - 0.0062
      - 0.0056
-     - 0.0059
+     - 0.0057
      - model with trim_sar
    * - Trim code ±31 mean error
      - ≤ 0.03 FS
@@ -209,33 +209,33 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      - ext.
    * - Largest trim bit error
      - ≤ 0.3 units
-     - 0.036
-     - 0.121
-     - 0.070
+     - 0.029
+     - 0.073
+     - 0.072
      - ext.
    * - Supply power
      - ≤ 1 mW at tt
-     - 0.299 mW
-     - 0.253 mW
-     - 0.389 mW
+     - 0.387 mW
+     - 0.329 mW
+     - 0.492 mW
      - ext.
    * - First integrator DC gain, least over ±0.6 V
      - ≥ 60 dB
-     - 67.7
-     - 67.0 (62.6 worst of 30 samples)
-     - 64.6
+     - 69.0
+     - 67.6 (65.6 worst of 30 samples)
+     - 62.6
      - ext.
    * - First OTA phase margin, ph2 / ph1
      - ≥ 60°
-     - 90.4 / 79.7
-     - 97.0 / 88.7
-     - 88.6 / 79.0
+     - 88.1 / 71.5
+     - 96.6 / 80.9
+     - 85.3 / 70.1
      - sch.
    * - First OTA input offset
      - ±9 mV
-     - -5.9 to 5.7
-     - -5.8 to 5.6
-     - -5.9 to 5.7
+     - -4.4 to 4.8
+     - -4.3 to 4.7
+     - -4.5 to 4.8
      - sch.
    * - Comparator offset ± hysteresis
      - ±30 mV
@@ -245,9 +245,9 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      - sch.
    * - Bias start-up time, 0.1 us ramp
      - ≤ 5 us
-     - 1.31 us
+     - 1.39 us
      - 1.26 us
-     - 1.47 us
+     - 1.64 us
      - sch.
    * - Trim search time
      - 
@@ -262,23 +262,22 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      -
      - routed layout
 
-Peak SNDR misses 80 dB at every corner and stands on the pending list. At tt
-and ff the noiseless model gives 57 and 28 uV in band, against 27 uV for the
-ideal loop, and the noise estimate from .noise adds 15 to 18 uV of kT/C, 18 to
-24 uV of ota1 thermal noise and 26 to 27 uV of ota1 flicker noise, against a
-budget of 18, 14 and 8 uV. At ss the model's first integrator distorts above
--15 dBFS (496 uV noiseless at -5 dBFS), which sets the 72.7 dB. The rows
-above and the design notes give the runs.
+Peak SNDR meets 80 dB at every corner, by 0.7 dB at ff. The model's noise
+at -4 dBFS is 34 to 38 uV without noise sources (32 uV for the ideal loop),
+12 to 19 uV of kT/C, 15 to 25 uV of ota1 thermal noise and 15 to 17 uV of
+ota1 flicker noise, against a budget of 29, 18, 14 and 8 uV; the flicker and
+thermal lines are missed and recorded in the design notes, which also give
+the runs.
 
 .. image:: sndr.png
 
 Peak SNDR against input amplitude at the three corners, from the model with
 noise estimated from .noise and kT/C (``model`` bench, CI run of commit
-52415c4).
+a6d86ae).
 
 .. image:: spectrum.png
 
-The spectrum is the model's bitstream at tt at -5 dBFS, 65,536 cycles with a
+The spectrum is the model's bitstream at tt at -3.5 dBFS, 65,536 cycles with a
 7-term Blackman-Harris window, from the same run.
 
 .. image:: power.png
@@ -289,9 +288,9 @@ transistors with int1 extracted, from the same run.
 Layout of the first integrator
 ------------------------------
 
-The core of the first integrator (int1) is drawn: 59,144 um², 3,341 fF of
+The core of the first integrator (int1) is drawn: 62,249 um², 3,541 fF of
 extracted wiring, clean in KLayout's and Magic's DRC and matched in netgen
-(``signoff run signoff/int1.toml`` in the CI run of commit 52415c4).
+(``signoff run signoff/int1.toml`` in the CI run of commit a6d86ae).
 
 .. image:: int1_layout.png
 

@@ -1465,6 +1465,21 @@ Attempt 2: the design now
    The model gives 82.4, 83.3 and 80.9 dB at tt, ss and ff on the schematic.
    ota1 draws 165 uA at tt in place of 117 uA.
 
+   Drawn and extracted, in the CI run of commit a6d86ae: sndr 81.6, 81.9 and
+   80.7 dB at tt, ss and ff, with int1 slewing at 28.7 and 29.6 V/us at tt
+   (24.9 and 26.3 at ss); every one of 30 mismatch samples of ``int1_gain``
+   at ss between 65.6 and 68.3 dB, and 69.0, 67.6 and 62.6 dB at tt, ss and
+   ff from ``signoff/int1.toml``; cm1_pm 87.2 degrees or more; supply power
+   0.387 mW at tt. The staircase of ``int1_gain`` first held x1 for 10
+   cycles, and three of the 30 samples at ss were refused there, because
+   the output common mode still moved 0.53 to 0.63 mV a cycle on leaving the
+   aided start. With 14 held cycles (``benches/int1_gain.sp`` now) the same
+   samples move 0.07 to 0.11 mV and give 65.6 to 67.6 dB (a scratch copy,
+   ``--samples 9``). Starting the walk at x1 = 0.65 V in place of 0.75 V
+   did not help (0.53 to 0.64 mV). In those samples the common mode settles
+   near 0.86 V, and at x1 = 0 the 30 samples spread from 0.77 to 0.85 V,
+   which stands on the pending list.
+
 Other variants were run on the way and not taken. The figures are from the
 scratch decks above, on the schematic.
 
@@ -1566,7 +1581,7 @@ in ph1, so their charge at the summing node's error leaks from the integrator.
 ``settle`` is the output error left at the end of ph2. The step first moves
 ``kick`` times its size the wrong way, because the summing nodes jump and Ci
 carries the jump to the outputs, and then closes as
-dE/dt = -S tanh(E / (S tau)), which slews far out and is linear near the end:
+dE/dt = -S tanh(E / (S tau)), which slews far out and is linear near the end::
 
     E(W) = S tau asinh(sinh((1 + kick) |step| / (S tau)) exp(-W / tau))
 
@@ -1578,8 +1593,9 @@ which the ph1 reset removes, while the ota settles again onto Ci.
 Parameters
 ~~~~~~~~~~
 
-Values from ``signoff sim signoff/vestrim.toml model --corner CORNER -j 1
---samples 0`` (``model.params`` in each run folder), int1 extracted.
+Values from the ``model`` bench (``model.params`` in each run folder) in the
+CI run of commit a6d86ae, int1 extracted, with ota1 resized for settling and
+noise.
 
 .. list-table::
    :header-rows: 1
@@ -1596,64 +1612,64 @@ Values from ``signoff sim signoff/vestrim.toml model --corner CORNER -j 1
      - 6.460
    * - Cs1, Cdac1, Ci1 a side (fF)
      - unit counts and extracted couplings in $SIGNOFF_NETLIST
-     - 1015.6, 1015.0, 6087.3
-     - 1230.1, 1229.5, 7374.3
-     - 830.7, 830.1, 4978.2
+     - 1015.4, 1015.0, 6087.3
+     - 1229.9, 1229.5, 7374.3
+     - 830.6, 830.2, 4978.2
    * - a1 input, a1 dac
      - Cs1 / Ci1, Cdac1 / Ci1
-     - 0.16683, 0.16674
-     - 0.16681, 0.16673
-     - 0.16687, 0.16675
+     - 0.16681, 0.16674
+     - 0.16678, 0.16673
+     - 0.16684, 0.16676
    * - r1 (top plates over Ci1)
      - the same netlist
-     - 0.3427
-     - 0.3411
-     - 0.3448
+     - 0.3422
+     - 0.3407
+     - 0.3442
    * - a2, b2, r2
      - Cs2, Cdac2, Ci2 of ``spice/int2.spice`` (schematic)
      - 0.5, 0.16667, 0.6875
      - 0.5, 0.16667, 0.6837
      - 0.5, 0.16667, 0.6925
    * - int1 gain mid-swing, least (dB)
-     - ``benches/int1_gain.sp`` staircase, fitted; fit error 5, 20, 21 uV
-     - 69.8, 67.7 at +0.60 V
-     - 70.0, 67.0 at -0.08 V
-     - 67.1, 64.6 at +0.60 V
+     - ``benches/int1_gain.sp`` staircase, fitted; fit error 35, 12, 65 uV
+     - 71.1, 69.0 at +0.60 V
+     - 69.0, 67.6 at -0.18 V
+     - 66.0, 62.6 at +0.59 V
    * - int2 gain (dB)
      - ``ota2_ac`` dc loop gain over int2's beta
-     - 69.7
-     - 70.9
-     - 68.2
+     - 69.6
+     - 70.7
+     - 68.1
    * - int1 kick
      - ``benches/char_int1_step.sp``, median of five steps
-     - 1.63
-     - 1.83
-     - 1.52
+     - 1.55
+     - 1.72
+     - 1.47
    * - int1 rise S (V/us), tau (ns)
      - the same, fitted to the closing of each step
-     - 13.1, 6.86
-     - 11.4, 6.71
-     - 16.1, 6.71
+     - 28.7, 5.66
+     - 24.9, 6.71
+     - 34.2, 5.19
    * - int1 fall S (V/us), tau (ns)
      - the same
-     - 18.6, 7.96
-     - 15.6, 6.57
-     - 23.5, 7.63
+     - 29.6, 6.03
+     - 26.3, 5.78
+     - 37.3, 5.54
    * - int1 error kept, k1
      - r1 times int1's beta (0.732, 0.735, 0.728)
      - 0.251
-     - 0.251
+     - 0.250
      - 0.251
    * - int2 kick, rise S, fall S
      - ``benches/char_int2_step.sp``, ota2 in its ph2 network
-     - 0.99, 51, 50
-     - 1.04, 40, 38
+     - 0.99, 50, 50
+     - 1.04, 38, 38
      - 0.92, 67, 65
    * - clip, int1 and int2 (V)
      - ``benches/char_ota_swing.sp``, output where the open-loop gain falls to 40 dB
-     - 1.039, 1.048
-     - 1.100, 1.091
-     - 0.957, 0.977
+     - 0.921, 1.054
+     - 1.014, 1.114
+     - 0.818, 0.978
    * - comparator trip points (mV)
      - ``benches/comp_offset.sp``, no mismatch
      - +0.1, -0.1
@@ -1676,15 +1692,15 @@ Values from ``signoff sim signoff/vestrim.toml model --corner CORNER -j 1
      - 222
    * - ota1 thermal, per sample (uV)
      - ``benches/char_ota1_noise.sp``: output density, times beta, times C_top / Cs1
-     - 243
-     - 189
-     - 297
+     - 244
+     - 192
+     - 299
    * - ota1 flicker in band (uV)
      - the same, from 625 Hz to 20 kHz above the 1 MHz floor, entered as white
        noise of the same in-band power
-     - 27.7
-     - 25.5
-     - 29.1
+     - 17.6
+     - 16.2
+     - 18.5
 
 The ideal file holds a1 = 1/6 for input and dac, a2 = 1/2, b2 = 1/6, nominal
 weights, no error polynomial, a tau of 0 (settled at once), clip levels of
@@ -1693,8 +1709,10 @@ weights, no error polynomial, a tau of 0 (settled at once), clip levels of
 Settling term of the first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ota1_ac's unity-gain frequency (29.8, 29.5 and 33.4 MHz) would give a tau of
-5.3, 5.4 and 4.8 ns. The tails of the step runs on the extracted int1 close
+This section and its table hold for ota1 before its resize (section on the
+settling and noise of the first OTA), and the comparison was not redone for
+the resized ota1. ota1_ac's unity-gain frequency (29.8, 29.5 and 33.4 MHz)
+would give a tau of 5.3, 5.4 and 4.8 ns. The tails of the step runs on the extracted int1 close
 with 6.6 to 8.0 ns, so the model takes tau, with the slew rates and the kick,
 from the step deck. Each step of that deck was read at the end of ph2 on the
 summing nodes, less their static value at the end of the next ph1, against
@@ -1741,7 +1759,8 @@ and low.
 Amplitude sweep and peak SNDR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/vestrim.toml model --corner CORNER -j 1 --samples 0``:
+The ``model`` bench in the CI run of commit a6d86ae (``signoff sim
+signoff/vestrim.toml model --corner CORNER -j 1 --samples 0`` runs the same):
 2**16 cycles after 512 settling cycles, a coherent tone of 63 cycles (4.92
 kHz), clipping on, every noise source on, SNDR by ``measure.spectrum.sndr_db``
 in 20 kHz. ``sweep.txt`` and ``spectrum.txt`` (the spectrum at the peak: every
@@ -1758,82 +1777,87 @@ each run folder.
      - ff
    * - -60
      - 30.5
-     - 25.5
-     - 27.7
-     - 25.0
+     - 26.1
+     - 28.0
+     - 25.2
    * - -40
      - 49.8
      - 46.3
-     - 47.1
-     - 45.7
+     - 49.3
+     - 45.8
    * - -20
      - 72.7
-     - 66.7
-     - 67.2
-     - 65.5
+     - 67.7
+     - 69.3
+     - 66.4
    * - -15
      - 77.8
-     - 71.4
-     - 72.7
-     - 71.0
+     - 72.3
+     - 74.0
+     - 71.6
    * - -12
      - 79.4
-     - 74.0
-     - 72.2
-     - 73.9
+     - 75.1
+     - 76.1
+     - 74.8
    * - -10
      - 82.8
-     - 75.9
-     - 71.1
-     - 75.8
+     - 76.8
+     - 78.4
+     - 77.1
    * - -8
      - 85.5
-     - 77.7
-     - 68.7
-     - 78.2
+     - 78.6
+     - 79.9
+     - 78.6
    * - -6
      - 84.3
-     - 78.2
-     - 65.0
-     - 79.1
+     - 81.4
+     - 81.6
+     - 80.2
    * - -5
      - 84.4
-     - 79.0
-     - 62.8
-     - 79.9
+     - 79.8
+     - 81.7
+     - 80.1
    * - -4
      - 84.4
-     - 78.8
-     - 60.7
-     - 79.8
+     - 81.0
+     - 80.3
+     - 80.2
    * - -3
      - 83.2
-     - 78.1
-     - 58.5
-     - 79.8
+     - 80.5
+     - 80.9
+     - 79.9
    * - -2
      - 79.3
-     - 76.1
-     - 56.9
-     - 77.6
+     - 77.4
+     - 77.9
+     - 76.9
    * - Peak (dB) at (dBFS)
      - 85.5 at -8
-     - 79.0 at -5
-     - 72.7 at -15
-     - 79.9 at -5
+     - 81.6 at -3.5
+     - 81.9 at -6.5
+     - 80.7 at -3.5
 
 The ideal column is ``python3 -m model.sweep --params model/ideal.params``
 with ``SIGNOFF_DIR`` in the run folder; its 85.5 dB is the ideal loop's
-85.9 dB within the spread of a 2**16 record. The ``sndr`` row (80 dB) is
-missed at all three corners: by 1.0 dB at tt, 7.3 dB at ss and 0.07 dB at ff.
-At tt the spectrum at the peak has the tone at -9.2 dBFS in its largest bin,
-the second harmonic at -91.9 dBFS, the third at -106.3 dBFS, and a median
-in-band bin of -112.4 dBFS, so noise and not distortion sets the peak.
+85.9 dB within the spread of a 2**16 record. The ``sndr`` row (80 dB) is met
+at every corner, by 1.6 dB at tt, 1.9 dB at ss and 0.7 dB at ff. Neighbouring
+amplitudes near the peak scatter by about 1 dB, because each is one record
+with its own noise. At tt the spectrum at the peak (-3.5 dBFS) has the tone at
+-7.7 dBFS in its largest bin, the second harmonic at -109.6 dBFS, the third at
+-94.9 dBFS, and a median in-band bin of -114.0 dBFS; at ff the third harmonic
+is at -93.7 dBFS against a median bin of -112.8 dBFS. Noise sets the peak.
+Before the resize of ota1 the CI run of 52415c4 gave 79.0, 72.7 and 79.9 dB at
+tt, ss and ff.
 
 Noise budget
 ~~~~~~~~~~~~
 
-In-band rms at -4 dBFS, in uV (FS = 1.2 V), from the model bench's own runs.
+In-band rms at -4 dBFS, in uV (FS = 1.2 V), from the model bench's own runs
+in the CI run of commit a6d86ae.
 "No noise" is the model with every noise source off: quantisation with every
 other term of the loop. Each source alone is run at ten times its size, so it
 stands well above the rest, and is taken back by ten after the noiseless
@@ -1854,39 +1878,43 @@ power is removed. The architecture's budget is at 85 C, so ff is its corner.
      - 32.1
    * - no noise, the model at the corner
      - 29
-     - 57.1
-     - 495.9
-     - 27.6
+     - 35.8
+     - 37.5
+     - 33.6
    * - kT/C of Cs1 and Cdac1
      - 18
-     - 15.1
-     - 14.1
-     - 17.9
+     - 15.0
+     - 11.7
+     - 18.6
    * - ota1 thermal
      - 14
-     - 19.4
-     - 18.0
-     - 23.9
+     - 19.6
+     - 15.4
+     - 24.7
    * - ota1 flicker
      - 8
-     - 25.9
-     - 26.6
-     - 27.1
+     - 16.5
+     - 14.8
+     - 17.1
    * - all on
      - 37 (39 at ff)
-     - 61.4
-     - 493.0
-     - 54.7
+     - 47.9
+     - 51.9
+     - 52.4
 
-Three budget lines are missed. ota1's flicker is three times its budget at
-every corner, and no correlated double sampling removes it, because the top
-plates reset to VCMI and not to the summing nodes. ota1's thermal noise is 1.3
-to 1.7 times its budget. The input-referred floor is 19.6, 16.3 and 21.9 nV per
-root hertz at 1 MHz, and the sampled noise then grows by C_top / Cs1 = 2.05. The
-noiseless loop at tt and ss is far above the ideal loop's quantisation noise
-because ota1's settling depends on the step. With int1's settling term off,
-the noiseless figure at tt falls from 57 to 39 uV (a scratch run of the same
-parameters).
+Two budget lines are still missed after the resize of ota1: its flicker noise
+is about twice its budget at every corner, and no correlated double sampling
+removes it, because the top plates reset to VCMI and not to the summing nodes.
+Its thermal noise is 1.1 to 1.8 times its budget; the sampled thermal noise
+does not fall with more gm, so only a smaller excess factor of the sinks and
+top sources lowers it. The output noise floor of ota1 in its ph2 network is
+15.3, 12.7 and 17.1 nV per root hertz at 1 MHz, and the sampled noise then
+grows by C_top / Cs1 = 2.05. The noiseless loop stays 1.5 to 5.4 uV above
+the ideal loop's 32.1 uV. Before the resize the same line was 57.1, 495.9 and
+27.6 uV, and the flicker 25.9 to 27.1 uV (CI run of 52415c4). The "all on"
+line lies above the root sum of its parts (46.5, 44.7 and 48.8 uV at tt, ss
+and ff), most at ss, where the peak lies at -6.5 dBFS; the cause was not
+analysed.
 
 model_match
 ~~~~~~~~~~~
@@ -1894,7 +1922,8 @@ model_match
 ``signoff sim signoff/vestrim.toml model_match --corner CORNER -j 1 --samples
 0`` runs ``benches/loop_dc.sp`` through the header and netlist, then the model
 at +0.3 FS and code 0 from zero states, counting the same cycles 32 to 287.
-The model's noise is off, because the transient is noiseless.
+The model's noise is off, because the transient is noiseless. Figures from
+the CI run of commit a6d86ae, with ota1 resized.
 
 .. list-table::
    :header-rows: 1
@@ -1908,12 +1937,22 @@ The model's noise is off, because the transient is noiseless.
      - 0.30469
      - 0.29688
      - 0.0078
-     - 0.363 / 0.123
+     - 0.090 / 0.0004
    * - ss_n40C_1v62
      - 0.29688
      - 0.29688
      - 0
-     - 1.416 / 0.627
+     - 0.063 / 0.006
+   * - ff_085C_1v98
+     - 0.30469
+     - 0.29688
+     - 0.0078
+     - 0.139 / 0.0001
+
+Before the resize the ends of ph2 were 0.363 / 0.123 mV at tt and 1.416 /
+0.627 mV at ss. The transistor loop now ends ph2 within 0.14 mV of its static
+error, and the model's dynamic term is smaller still, so the static error
+sets the figure in both.
 
 One count of 256 cycles is 0.0078 FS.
 
@@ -1924,10 +1963,10 @@ trim_search
 0`` characterises with ``trim_weights.sp`` and ota1's offset spread, then runs
 ``tb/trim_search_tb.sv`` with ``rtl/trim_sar.sv`` and the model over 55 bridge
 offsets (every 1% from -25% to +25% FS, and +1.025%, +21.10%, -22.75% and
-11/120), each with ota1's offset at plus and minus |mean| + 3 sigma of 30
+11/120), each with ota1's offset at plus and minus the mean's magnitude plus 3 sigma of 30
 mismatch samples of ``benches/ota1_offset.sp``'s network (seeds 1 to 30). The
 residual is the bitstream mean over 2**14 cycles with the code found. Noise is
-on.
+on. Figures from the CI run of commit a6d86ae, with ota1 resized.
 
 .. list-table::
    :header-rows: 1
@@ -1935,24 +1974,31 @@ on.
    * - Figure
      - tt_027C_1v80
      - ss_n40C_1v62
+     - ff_085C_1v98
    * - ota1 offset mean, sigma, mean plus 3 sigma (mV)
-     - -0.10, 1.93, 5.90
-     - -0.10, 1.90, 5.78
+     - 0.18, 1.54, 4.79
+     - 0.18, 1.51, 4.71
+     - 0.17, 1.55, 4.82
    * - trim weights +1, +2, +4, +8, +16 (units)
-     - 0.995, 1.994, 3.989, 7.990, 15.974
-     - 1.046, 2.010, 3.971, 8.012, 15.879
+     - 0.999, 1.999, 3.997, 7.995, 15.985
+     - 1.051, 2.017, 3.995, 8.037, 15.927
+     - 0.981, 1.971, 3.964, 7.959, 15.946
    * - trim weights -1, -2, -4, -8, -16 (units)
-     - -1.033, -2.036, -4.034, -8.032, -16.019
-     - -0.942, -1.986, -3.979, -8.026, -15.898
+     - -1.027, -2.029, -4.028, -8.027, -16.017
+     - -0.948, -1.989, -3.988, -8.037, -15.932
+     - -1.070, -2.072, -4.071, -8.069, -16.055
    * - cases
      - 110
      - 110
+     - 110
    * - residual_max_fs (limit 0.01)
-     - 0.00549
+     - 0.00623
      - 0.00562
+     - 0.00574
    * - worst case: bridge (FS), ota1 offset (mV)
-     - -0.16, +5.90
-     - +0.15, -5.78
+     - +0.21, +4.79
+     - -0.21, -4.71
+     - +0.16, -4.82
 
 The search rounds to the nearest code, so the residual is half a step (0.42%
 FS) plus the 1,024-cycle window's error, as in the ideal loop.
@@ -1962,43 +2008,40 @@ The model fault
 
 ``tests/faults/ota1_bias_half.patch`` draws ota1's bias feed ib1 in
 ``spice/bias.spice`` with five units of xn3 in place of ten, as ib2 is drawn.
-ota1 then runs on half its bias. Applied to a copy of the project and run with
-``signoff sim signoff/vestrim.toml model --corner ff_085C_1v98 -j 1 --samples
-0`` from that copy:
+ota1 then runs on half its bias. signoff applies it to a copy of the project
+and reruns ``model`` at every corner; in the CI run of commit a6d86ae:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at ff_085C_1v98
-     - Without the fault
-     - With it
+   * - Figure, without / with the fault
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
    * - ota1_ac unity-gain frequency (MHz)
-     - 33.4
-     - 17.3
-   * - int1 gain mid-swing (dB), staircase on the extracted int1
-     - 67.1
-     - 63.2
+     - 37.9 / 21.1
+     - 37.6 / 21.3
+     - 42.4 / 23.3
    * - int1 slew rise / fall (V/us), step deck
-     - 16.1 / 23.5
-     - 8.3 / 9.8
-   * - int1 tau rise / fall (ns)
-     - 6.7 / 7.6
-     - 11.7 / 13.0
+     - 28.7, 29.6 / 14.3, 15.2
+     - 24.9, 26.3 / 12.4, 13.5
+     - 34.2, 37.3 / 18.1, 18.6
    * - peak_sndr_db, noise on
-     - 79.93 at -5 dBFS
-     - 56.91 at -20 dBFS
+     - 81.6 / 81.8
+     - 81.9 / **78.2**
+     - 80.7 / 80.4
 
-Because the sndr row is already missed at every corner without the fault, the
-fault's run does not yet show the row turning from pass to fail; it shows the
-figure falling by 23 dB.
+The fault is caught by ``sndr`` at ss only. The resized ota1 slews fast
+enough at tt and ff that half its current still meets the row there. In the
+run of 52415c4, before the resize, the same fault took ff from 79.9 to
+56.9 dB, but ``sndr`` then failed without the fault too.
 
 CPU time of the model benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One ngspice thread a run, with two runs at once and other simulations beside
-them, so the machine's load was 2 to 5. CPU time is the
-bench's own children (``characterise_cpu_s``, ``bench_cpu_s``), from the last
-runs of each bench.
+CPU time is the bench's own children (``characterise_cpu_s``,
+``bench_cpu_s`` and the ``cpu_*`` lines), from the CI run of commit a6d86ae
+on 8 cores, where up to eight runs share the machine.
 
 .. list-table::
    :header-rows: 1
@@ -2007,49 +2050,49 @@ runs of each bench.
      - tt_027C_1v80 (s)
      - ss_n40C_1v62 (s)
      - ff_085C_1v98 (s)
-   * - ``int1_gain`` staircase (extracted int1)
-     - 60.5
-     - 54.4
-     - 62.5
+   * - ``int1_gain`` staircase (extracted int1, 14 held cycles)
+     - 68.0
+     - 75.7
+     - 70.2
    * - ``char_int1_step`` (extracted int1)
-     - 31.8
-     - 27.3
-     - 31.8
+     - 31.1
+     - 28.0
+     - 27.6
    * - ``comp_offset``
+     - 4.5
+     - 4.5
+     - 4.6
+   * - ``char_ota_swing``, the positive half in 0.04 V steps
+     - 2.7
+     - 9.5
      - 5.1
-     - 4.6
-     - 4.7
-   * - ``char_ota_swing``
-     - 3.2
-     - 9.8
-     - 4.8
    * - ``ota1_ac``, ``ota2_ac``, ``char_int2_step``, ``char_ota1_noise``, ``char_unit_cap``
-     - 4.6
-     - 5.7
-     - 5.9
-   * - characterisation for model and model_match
-     - 105.3
-     - 101.9
-     - 109.8
-   * - ``model`` bench in all (25 model runs of 65,536 cycles, 64 to 72 s)
-     - 176.4
-     - 173.6
-     - 176.4
-   * - ``model_match`` (``loop_dc`` alone)
-     - 912 (712), an earlier run
-     - 673 (488)
-     - not run
-   * - ``trim_search`` in all (characterisation; ``trim_weights``; 30 offset samples)
-     - 357 (258; 150; 15.3)
-     - 386 (289; 174; 18.3)
-     - not run
+     - 3.7
+     - 3.9
+     - 4.1
+   * - characterisation for model
+     - 110.0
+     - 121.6
+     - 111.5
+   * - ``model`` bench in all
+     - 162.7
+     - 175.6
+     - 164.9
+   * - ``model_match`` (characterisation; ``loop_dc``)
+     - 106.3; 493.1
+     - 112.8; 576.2
+     - 110.6; 421.3
+   * - ``trim_search`` in all (characterisation; ``trim_weights``)
+     - 370.6 (285.8; 161)
+     - 369.5 (284.6; 158)
+     - 337.6 (252.1; 135)
 
-trim_search's characterisation meets its 260 s at tt and misses it by 11% at
-ss, where ``trim_weights`` alone takes 174 s. The characterisation for model
-and model_match meets its 100 s at light load (96 s in an earlier tt run
-with the machine at a load of 1.5) and misses it by up to 10% under the load
-above; the staircase, which the row int1_gain needs as it is, is more than
-half of it.
+``char_ota_swing`` swept -1.4 to 1.4 V in 0.02 V steps before, which cost 53
+to 61 s a corner under signoff's ``ngbehavior=hsa`` (about half a second a dc
+point). The two OTAs are symmetric, so the sweep now covers 0.6 to 1.4 V in
+0.04 V steps and interpolates the 40 dB crossing in log gain
+(``tests/test_swing.py`` holds its cases). The characterisation for model is
+110 to 122 s against the plan's 100 s; the staircase is more than half of it.
 
 Model history
 ~~~~~~~~~~~~~
@@ -2067,12 +2110,17 @@ was a correction:
 CI time with the model and the trim logic
 -----------------------------------------
 
-The clean-clone CI run of commit 52415c4 took 2,149 s on 8 cores and 198.6 CPU
-minutes, against 134.1 CPU minutes for commit 4e3e01f before the model, the
-logic and their faults. That is over the 180 CPU minutes that CI is held to,
-so a machine of 2 cores would need about 100 minutes of its 120, and the row
-stands on the pending list. The new benches took, by their own printed CPU
-time in that run:
+The clean-clone CI run of commit a6d86ae, with ota1 resized, took 1,757 s on 8
+cores and 173.7 CPU minutes (10,335 s user and 86 s system), within the 180
+CPU minutes that CI is held to. The halved swing sweep of the characteriser
+saved about 50 s in each of its twelve runs (three benches and the model
+fault at three corners), and the 14 held cycles of the staircase added about
+10 s to each ``int1_gain`` run. The CI run of commit 67abdef had taken 177.5
+CPU minutes, and that of 52415c4 2,149 s on 8 cores and 198.6 CPU minutes on a
+busier machine, against 134.1 CPU minutes for commit 4e3e01f before the
+model, the logic and their faults. In the run of 52415c4 the model benches
+took, by their own printed CPU time (the figures of a6d86ae are in the
+section on the model benches' CPU time):
 
 .. list-table::
    :header-rows: 1

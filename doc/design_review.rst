@@ -62,8 +62,8 @@ First review
      - serious
      - The budget uses the loop's own quantisation noise, FS is 1.2 V and a1
        is 1/6. Peak SNDR comes from an amplitude sweep with clipping on.
-     - The ``sndr`` row at every corner (missed, on the pending list) and the
-       ideal loop in ``tests/test_spectrum.py`` (85.2 dB at -6 dBFS) and in
+     - The ``sndr`` row at every corner (met after the resize of ota1, 80.7
+       to 81.9 dB in the CI run of commit a6d86ae) and the ideal loop in ``tests/test_spectrum.py`` (85.2 dB at -6 dBFS) and in
        ``model.sweep`` with ``model/ideal.params`` (85.5 dB peak).
    * - 5
      - ota1 was budgeted at exactly the 60 dB that all 30 mismatch samples
@@ -209,8 +209,9 @@ concrete case; the runs named beside it are recorded in the design notes.
      - minor
      - Recorded, to be carried into the model's settling term.
      - ``loop_dc`` prints the largest and median excursion, each node's
-       extremes and the end-of-phase errors at every corner; the model's
-       settling term is pending with the model.
+       extremes and the end-of-phase errors at every corner. The model
+       carries slew-limited settling with the kick; its comparison with the
+       step deck was made before the resize of ota1 and is pending.
    * - 5
      - CI took about 130 CPU minutes on the schematic, and the drawn int1's
        checks, the model benches and more faults would take it near 300.

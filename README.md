@@ -66,10 +66,10 @@ review (doc/design_review.rst) keep what was learned and what was checked.
 ## Results
 
 The figures below come from `signoff run` on both configurations in the CI
-run of commit 52415c4 on a clean clone (`.ci/run`: report.json, spec/values.csv
+run of commit a6d86ae on a clean clone (`.ci/run`: report.json, spec/values.csv
 and the run folders under build/signoff/int1/ and build/signoff/vestrim/).
-That run took 2,149 s on 8 cores and 198.6 CPU minutes, over the 180 CPU
-minutes that CI is held to (listed as pending). Corners are
+Both configurations ended SIGNOFF PASS. The run took 1,757 s on 8 cores and
+173.7 CPU minutes, within the 180 CPU minutes that CI is held to. Corners are
 tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows give the
 mean ± 3 sigma of 30 samples. The netlist column says what int1 was in the
 bench: **ext.** is int1's extraction from `layout/int1.py` with every other
@@ -77,59 +77,63 @@ cell schematic, **sch.** is a block bench on the schematic, **model** is the
 real-number model with that corner's block parameters (characterised in the
 same bench on the ext. netlist) and noise estimated from .noise and kT/C. signoff's own
 table labels every row of signoff/vestrim.toml "schematic", while each run's
-cells.spice there holds int1's 848 extracted coupling capacitors, so the
+cells.spice there holds int1's 845 extracted coupling capacitors, so the
 column below follows the netlists.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| dc_mean (bitstream mean at +0.3 FS, TRIM = 0: 0.3047, 0.2969, 0.2969) | ≤ 0.03 FS | 0.0047 | 0.0031 | 0.0031 | ext. |
+| dc_mean (bitstream mean at +0.3 FS, TRIM = 0: 0.3047, 0.2969, 0.3047) | ≤ 0.03 FS | 0.0047 | 0.0031 | 0.0047 | ext. |
 | trim_mean, code +31 (mean 0.0391, ideal 0.0417) | ≤ 0.03 FS | 0.0026 | typical only | typical only | ext. |
 | trim_mean, code -31 (mean 0.5625, ideal 0.5583) | ≤ 0.03 FS | 0.0042 | typical only | typical only | ext. |
-| power (VDD average over the counted window) | ≤ 1.0 mW | 0.299 | 0.253 (not a row) | 0.389 (not a row) | ext. |
-| int1 end-of-ph2 error / largest summing-node excursion (printed, no row) | | 0.36 mV / 0.48 V | 1.42 mV / 0.56 V | 0.22 mV / 0.46 V | ext. |
-| int1_gain, least gain over ±0.6 V, every one of 30 samples | ≥ 60 dB | ss only | 62.6 to 68.0 (least at sample 18) | ss only | ext. |
-| int1_gain of the drawn int1 alone (signoff/int1.toml) | ≥ 60 dB | 67.69 | 67.00 | 64.61 | ext. |
-| trim_weight, worst trim bit of ±1 to ±16 units (project row) | ≤ 0.3 units | 0.036 | 0.121 | 0.070 | ext. |
-| ota1_pm, integrating phase | ≥ 60° | 90.4 | 97.0 | 88.6 | sch. |
-| ota1_pm_ph1, sampling phase (project row) | ≥ 60° | 79.7 | 88.7 | 79.0 | sch. |
-| ota1 unity-gain frequency / DC loop gain (printed, no row) | | 29.8 MHz / 67.2 dB | 29.5 MHz / 68.9 dB | 33.4 MHz / 64.9 dB | sch. |
-| ota1_tail, VDS - VDSAT (project row) | ≥ 50 mV | 420 | 125 | 702 | sch. |
-| ota1_offset (project row) | ±9 mV | -5.9 to 5.7 | -5.8 to 5.6 | -5.9 to 5.7 | sch. |
-| cm1_pm, lesser of the ph1 and ph2 states (project row) | ≥ 60° | 84.7 | 83.2 | 84.7 | sch. |
-| ota2_pm | ≥ 60° | 89.6 | 95.3 | 88.2 | sch. |
+| power (VDD average over the counted window) | ≤ 1.0 mW | 0.387 | 0.329 (not a row) | 0.492 (not a row) | ext. |
+| int1 end-of-ph2 error / largest summing-node excursion (printed, no row) | | 0.09 mV / 0.47 V | 0.06 mV / 0.53 V | 0.14 mV / 0.45 V | ext. |
+| int1_gain, least gain over ±0.6 V, every one of 30 samples | ≥ 60 dB | ss only | 65.6 to 68.3 (least at sample 9) | ss only | ext. |
+| int1_gain of the drawn int1 alone (signoff/int1.toml) | ≥ 60 dB | 69.01 | 67.62 | 62.58 | ext. |
+| trim_weight, worst trim bit of ±1 to ±16 units (project row) | ≤ 0.3 units | 0.029 | 0.073 | 0.072 | ext. |
+| ota1_pm, integrating phase | ≥ 60° | 88.1 | 96.6 | 85.3 | sch. |
+| ota1_pm_ph1, sampling phase (project row) | ≥ 60° | 71.5 | 80.9 | 70.1 | sch. |
+| ota1 unity-gain frequency / DC loop gain (printed, no row) | | 37.9 MHz / 70.9 dB | 37.6 MHz / 73.6 dB | 42.4 MHz / 66.9 dB | sch. |
+| ota1_tail, VDS - VDSAT (project row) | ≥ 50 mV | 398 | 107 | 677 | sch. |
+| ota1_offset (project row) | ±9 mV | -4.4 to 4.8 | -4.3 to 4.7 | -4.5 to 4.8 | sch. |
+| cm1_pm, lesser of the ph1 and ph2 states (project row) | ≥ 60° | 87.9 | 87.2 | 87.9 | sch. |
+| ota2_pm | ≥ 60° | 89.6 | 95.2 | 88.2 | sch. |
 | ota2_tail (project row) | ≥ 50 mV | 452 | 164 | 727 | sch. |
 | cm2_pm (project row) | ≥ 60° | 89.2 | 87.5 | 89.5 | sch. |
-| bias_start_current, 0.1 and 10 us ramps | ≥ 20 uA | 146.0 | 139.3 | 158.8 | sch. |
-| bias_start_current_slow, 10 ms ramp (project row) | ≥ 20 uA | 146.0 | 139.3 | 158.8 | sch. |
-| bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.31 / 1.22 | 1.26 / 1.01 | 1.47 / 1.26 | sch. |
+| bias_start_current, 0.1 and 10 us ramps | ≥ 20 uA | 194.3 | 185.7 | 210.9 | sch. |
+| bias_start_current_slow, 10 ms ramp (project row) | ≥ 20 uA | 194.3 | 185.7 | 210.9 | sch. |
+| bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.39 / 1.27 | 1.26 / 1.09 | 1.64 / 1.30 | sch. |
 | comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.1 to 9.8 | -9.9 to 8.8 | sch. |
 | comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 | sch. |
-| sndr, peak SNDR in 20 kHz (pending) | ≥ 80 dB | **79.0** at -5 dBFS | **72.7** at -15 dBFS | **79.9** at -5 dBFS | model |
-| sndr_stretch (printed, gates nothing) | ≥ 86 dB | 79.0 | 72.7 | 79.9 | model |
-| model_match, 256-cycle mean, model against transistors | ≤ 0.02 FS | 0.0078 | 0 | 0 | model, ext. |
-| trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0055 | 0.0056 | 0.0059 | model with trim_sar |
+| sndr, peak SNDR in 20 kHz | ≥ 80 dB | 81.6 at -3.5 dBFS | 81.9 at -6.5 dBFS | 80.7 at -3.5 dBFS | model |
+| sndr_stretch (printed, gates nothing) | ≥ 86 dB | 81.6 | 81.9 | 80.7 | model |
+| model_match, 256-cycle mean, model against transistors | ≤ 0.02 FS | 0.0078 | 0 | 0.0078 | model, ext. |
+| trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0062 | 0.0056 | 0.0057 | model with trim_sar |
 | logic_bench, failed checks of trim_bench (422 checks) | 0 | 0 | | | RTL, ideal model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and mapped netlist |
 | logic_setup_slack / logic_hold_slack, slow and fast corners, 5% derate | ≥ 0 ns | 18.29 / 0.0995 | | | routed layout |
 | logic_route, detailed-route and antenna violations | 0 | 0 | | | routed layout |
 
 The drawn int1 passes KLayout's and Magic's DRC with no violation and matches
-its schematic in netgen (150 devices, 49 ports). It covers 59,144 um² and
-carries 3,341 fF of extracted wiring capacitance (signoff/int1.toml, SIGNOFF
+its schematic in netgen (146 devices, 49 ports). It covers 62,249 um² and
+carries 3,541 fF of extracted wiring capacitance (signoff/int1.toml, SIGNOFF
 PASS, in the same CI run).
 
-The planted logic fault `trim_sar_truncate` (a magnitude bit kept while more
-than 512 ones are counted) is caught by `logic_bench`. The model fault
-`ota1_bias_half` (half of ota1's bias feed left out of bias.spice) brings the
-model's peak SNDR at ff_085C_1v98 from 79.9 to 56.9 dB, but `sndr` already
-fails without it, so signoff cannot count that catch and the fault stands on
-the pending list. Two planted faults are caught by `trim_weight` at every corner:
+All four planted faults are caught. The logic fault `trim_sar_truncate` (a
+magnitude bit kept while more than 512 ones are counted) fails `logic_bench`
+with 22 failures. The model fault `ota1_bias_half` (half of ota1's bias feed
+left out of bias.spice) brings the model's peak SNDR at ss_n40C_1v62 from
+81.9 to 78.2 dB and fails `sndr` there; at tt and ff the row still holds with
+the fault. Two planted faults are caught by `trim_weight` at every corner:
 `swap_trim_groups` (the 8-unit and 16-unit groups on each other's code bits,
-7.995 to 8.053 units) and the layout fault `dac16_under_top_spines` (both
-16-unit feeds run under their top-plate spines, 0.304 to 0.665 units). The
+7.967 to 8.059 units) and the layout fault `dac16_under_top_spines` (both
+16-unit feeds run under their top-plate spines, 0.338 to 0.681 units). The
 rows `trim_mean` and `dc_mean` cannot see the first, because their codes (0,
-+31, -31) select no group or both groups. Everything not met or not built
-stands in `signoff/pending`, which CI prints.
++31, -31) select no group or both groups. What is not met or not built stands
+in `signoff/pending`, which CI prints: the extracted loop's run time against
+the plan, the output common mode's spread, a label of signoff's tables, and
+the model's settling term, not compared again after the resize of ota1. Two
+budget lines of the noise budget are also missed (ota1's flicker and thermal
+noise, doc/design_notes.rst), while the row they serve, `sndr`, is met.
 
 ## Use
 
