@@ -1477,8 +1477,10 @@ Attempt 2: the design now
    samples move 0.07 to 0.11 mV and give 65.6 to 67.6 dB (a scratch copy,
    ``--samples 9``). Starting the walk at x1 = 0.65 V in place of 0.75 V
    did not help (0.53 to 0.64 mV). In those samples the common mode settles
-   near 0.86 V, and at x1 = 0 the 30 samples spread from 0.77 to 0.85 V,
-   which stands on the pending list.
+   near 0.86 V, and at x1 = 0 the 30 samples spread from 0.77 to 0.85 V.
+   Six samples of the schematic int1 (the scratch copy, ``--samples 6``)
+   spread only from 0.80 to 0.82 V there. The cause of the wider spread on
+   the extraction was not found, and it stands on the pending list.
 
 Other variants were run on the way and not taken. The figures are from the
 scratch decks above, on the schematic.
@@ -1709,9 +1711,9 @@ weights, no error polynomial, a tau of 0 (settled at once), clip levels of
 Settling term of the first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This section and its table hold for ota1 before its resize (section on the
-settling and noise of the first OTA), and the comparison was not redone for
-the resized ota1. ota1_ac's unity-gain frequency (29.8, 29.5 and 33.4 MHz)
+The first table of this section holds for ota1 before its resize (section on
+the settling and noise of the first OTA); the second is for the resized
+ota1. Before the resize, ota1_ac's unity-gain frequency (29.8, 29.5 and 33.4 MHz)
 would give a tau of 5.3, 5.4 and 4.8 ns. The tails of the step runs on the extracted int1 close
 with 6.6 to 8.0 ns, so the model takes tau, with the slew rates and the kick,
 from the step deck. Each step of that deck was read at the end of ph2 on the
@@ -1753,8 +1755,53 @@ noise off) the model ends ph2 with at most 0.12, 0.63 and 0.02 mV of dynamic
 error on the summing nodes, and 0.27, 0.75 and 0.20 mV with the static error
 e(x1) added. ``loop_dc`` on the extracted int1 gives 0.355, 1.304 and 0.202 mV
 (design notes, settling section) and 0.363 and 1.416 mV in the model_match runs
-below. The model is therefore within a factor of 1.9 of the transistor loop,
-and low.
+of that time. The model was therefore within a factor of 1.9 of the
+transistor loop, and low.
+
+After the resize the characteriser's own comparison (``int1_settling.txt`` in
+each run's ``characterise`` folder, CI run of commit a6d86ae) gives, as deck /
+model in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (V)
+     - tt
+     - ss
+     - ff
+   * - -0.40
+     - 0.0094 / 0.0055
+     - 0.1006 / 0.0116
+     - 0.0016 / 0.0006
+   * - -0.30
+     - 0.0019 / 0.0013
+     - 0.0164 / 0.0020
+     - 0.0016 / 0.0002
+   * - +0.40 (+0.36 at ss before)
+     - 0.0068 / 0.0032
+     - 0.0768 / 0.0617
+     - 0.0155 / 0.0004
+   * - -0.14
+     - 0.0011 / 0.0001
+     - 0.0336 / 0.0001
+     - 0.0003 / 0.0000
+   * - +0.26
+     - 0.0018 / 0.0004
+     - 0.0181 / 0.0063
+     - 0.0022 / 0.0001
+
+The errors left are now about a thousandth of those before, and the model is
+still low, by up to 9 times on the large steps at ss and 39 times on the
+largest rising step at ff. To bound what that costs, the model was rerun with
+the CI run's parameters and both taus scaled until its error covers the
+deck's on the -0.4, -0.3 and +0.4 V steps (1.1 at tt, 1.3 at ss, 1.4 at ff;
+the scaling comes from ``model.characterise.settle_model``), at the model
+bench's amplitudes (a scratch script around ``model.simulate``). The peaks
+were 81.95, 82.51 and 80.78 dB, against 81.62, 81.85 and 80.74 dB with the
+parameters as characterised (the same script, which reproduces the CI
+figures), and 81.40, 81.94 and 80.72 dB with both taus times 1.5 at every
+corner. The optimism of the settling term therefore moves the peak by less
+than the scatter between neighbouring amplitudes.
 
 Amplitude sweep and peak SNDR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

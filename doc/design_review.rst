@@ -210,8 +210,9 @@ concrete case; the runs named beside it are recorded in the design notes.
      - Recorded, to be carried into the model's settling term.
      - ``loop_dc`` prints the largest and median excursion, each node's
        extremes and the end-of-phase errors at every corner. The model
-       carries slew-limited settling with the kick; its comparison with the
-       step deck was made before the resize of ota1 and is pending.
+       carries slew-limited settling with the kick, and each
+       characterisation writes its comparison with the step deck; the
+       design notes bound what its remaining optimism costs the peak SNDR.
    * - 5
      - CI took about 130 CPU minutes on the schematic, and the drawn int1's
        checks, the model benches and more faults would take it near 300.

@@ -130,8 +130,7 @@ the fault. Two planted faults are caught by `trim_weight` at every corner:
 rows `trim_mean` and `dc_mean` cannot see the first, because their codes (0,
 +31, -31) select no group or both groups. What is not met or not built stands
 in `signoff/pending`, which CI prints: the extracted loop's run time against
-the plan, the output common mode's spread, a label of signoff's tables, and
-the model's settling term, not compared again after the resize of ota1. Two
+the plan, the output common mode's spread and a label of signoff's tables. Two
 budget lines of the noise budget are also missed (ota1's flicker and thermal
 noise, doc/design_notes.rst), while the row they serve, `sndr`, is met.
 
