@@ -766,10 +766,140 @@ Crossings
 (ss_n40C_1v98), fast and hot at the low supply (ff_085C_1v62), and the
 passives against the transistors (ss_n40C_1v62_rclow, ff_085C_1v98_rchigh).
 Mismatch is off except in ``comp_offset``, which takes three samples. Each run
-has one thread, two run at once, and the results go to build/crossings. The
-run below took 2,952 s of CPU time and 25 minutes on the machine. int1 is the
-drawn core in every bench that instantiates it, and every other cell is
-schematic.
+has one thread, ``CROSSING_JOBS`` runs go at once (two unless it is set), and
+the results go to build/crossings. int1 is the drawn core in every bench that
+instantiates it, and every other cell is schematic.
+
+Run after the resize of ota1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings CROSSING_JOBS=4 CROSSING_OUT=...`` on commit d602d0c, whose
+circuit and layout are those of the CI run of a6d86ae, took 3,517 s of CPU time
+and 15 minutes on the machine. Every row that the run prints holds at every
+crossing. int1_gain prints no row there, because the row takes 30 mismatch
+samples and this run takes none; on the nominal extraction its least gain
+stays above the 60 dB limit at each crossing, lowest at ff_085C_1v62 (61.46
+dB at +0.59 V). The resize took about 2 dB of it at fast and hot, as it did at
+ff_085C_1v98 in signoff/int1.toml (64.61 dB before, 62.58 dB in CI), and gave
+3.6 dB at ss_n40C_1v98. The end-of-ph2 error, 1.47 mV at ff_085C_1v98_rchigh
+before the resize, is now at most 0.15 mV. The bias figures moved with the
+larger tail of ota1 (80 uA). The output common mode of the extracted int1
+still follows x1 by 15 to 18 mV over the walk, as the pending row on it says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v98
+     - ff_085C_1v62
+     - ss_n40C_1v62_rclow
+     - ff_085C_1v98_rchigh
+   * - ``loop_dc`` mean error (FS), limit 0.03
+     - 0.0031
+     - 0.0031
+     - 0.0031
+     - 0.0047
+   * - ``loop_dc`` power (mW), limit 1.0
+     - 0.434
+     - 0.368
+     - 0.329
+     - 0.492
+   * - ``loop_dc`` excursion max / median (V)
+     - 0.462 / 0.219
+     - 0.452 / 0.256
+     - 0.459 / 0.303
+     - 0.503 / 0.259
+   * - ``loop_dc`` summing node low / high (V)
+     - -0.077 / 0.409
+     - -0.039 / 0.415
+     - -0.063 / 0.428
+     - -0.067 / 0.441
+   * - ``loop_dc`` output nodes (V)
+     - 0.458 to 1.106
+     - 0.503 to 1.149
+     - 0.472 to 1.187
+     - 0.485 to 1.130
+   * - ``loop_dc`` end of ph2 / ph1 (mV)
+     - 0.060 / 0.059
+     - 0.151 / 0.154
+     - 0.068 / 0.081
+     - 0.150 / 0.139
+   * - ``int1_gain`` least gain (dB), at x1 (V), no samples
+     - 74.26 at +0.60
+     - 61.46 at +0.59
+     - 70.58 at -0.08
+     - 62.33 at +0.59
+   * - ``int1_gain`` output common mode over the walk (V)
+     - 0.802 to 0.817
+     - 0.803 to 0.821
+     - 0.801 to 0.816
+     - 0.803 to 0.817
+   * - ``trim_weights`` largest error (units), limit 0.3
+     - 0.026
+     - 0.044
+     - 0.063
+     - 0.051
+   * - ota1 margin ph2 / ph1 (deg), limit 60
+     - 90.8 / 71.6
+     - 86.8 / 71.3
+     - 92.1 / 75.0
+     - 88.5 / 73.3
+   * - ota1 unity gain (MHz), bias (uA), DC loop gain (dB)
+     - 39.1, 10.22, 74.5
+     - 41.1, 10.43, 66.5
+     - 53.1, 9.83, 73.4
+     - 29.8, 10.70, 67.0
+   * - ota1 tail margin (mV), limit 50
+     - 463.7
+     - 319.1
+     - 106.9
+     - 677.3
+   * - ota2 margin ph2 / ph1 (deg), limit 60
+     - 90.2 / 74.7
+     - 89.4 / 74.6
+     - 92.4 / 73.3
+     - 90.0 / 76.2
+   * - ota2 tail margin (mV), limit 50
+     - 516.3
+     - 374.0
+     - 164.1
+     - 726.7
+   * - cm1 margin ph2 / ph1 (deg), limit 60
+     - 89.4 / 87.0
+     - 90.7 / 89.3
+     - 95.6 / 88.0
+     - 89.1 / 87.0
+   * - cm2 margin ph2 / ph1 (deg), limit 60
+     - 90.4 / 88.3
+     - 91.5 / 90.6
+     - 92.8 / 89.8
+     - 90.4 / 88.5
+   * - bias start-up current (uA), limit 20
+     - 196.6
+     - 202.5
+     - 185.7
+     - 210.9
+   * - bias settling, 0.1 us / 10 us / 10 ms ramp (us)
+     - 2.07 / 1.40 / 288.5
+     - 1.45 / 0.58 / 153.5
+     - 1.26 / 1.09 / 504
+     - 1.64 / 1.30 / 38.5
+   * - comparator trip points, 3 samples (mV)
+     - -2.3 to +1.9
+     - -1.7 to +1.7
+     - -1.9 to +2.1
+     - -2.1 to +1.7
+   * - comparator delay (ns)
+     - 1.14 to 1.17
+     - 0.97 to 0.99
+     - 1.53 to 1.60
+     - 0.78 to 0.79
+
+First run, before the resize of ota1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run below, with ``CROSSING_JOBS`` at two, took 2,952 s of CPU time and 25
+minutes on the machine.
 
 .. list-table::
    :header-rows: 1
