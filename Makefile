@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/vestrim.toml
 CONFIGS := signoff/int1.toml signoff/vestrim.toml
-JOBS ?= $(shell nproc)
+# at most four runs at once: with eight, each ngspice run took a fifth to a third more CPU time
+# than alone (shared cache and memory), which CI's CPU-time budget counts
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: tables layout sim test pytest signoff
 

@@ -1,5 +1,7 @@
 int1_gain: first integrator walked across its swing, gain from the summing-node error
 .options num_threads=1 reltol=1e-5
+* KLU in place of Sparse: 62 s against 72 s at tt with the same printed figures
+.options klu
 .param period=195.3125n
 * 14 held cycles: with 10, the output common mode of three of 30 mismatch samples at ss still
 * moved 0.5 mV a cycle on leaving the aided start, which measure/staircase.py refuses

@@ -1,5 +1,7 @@
 trim_weights: charge of each trim bit alone, both signs, on the first integrator
 .include $ROOT/benches/sources.inc
+* KLU in place of Sparse: 137 s against 168 s at tt with the same ten weights
+.options klu
 
 * y alternates every cycle, set 10 ns after ph1 rises; the input is zero
 vy_src y_s 0 pulse(0 {vdd} 12n 0.5n 0.5n {period - 0.5n} {2*period})
