@@ -155,12 +155,12 @@ Restoring the code at power-up
 .. image:: trim.png
 
 The points use the weights that ``trim_weights`` measured on the extracted
-int1 at tt in the CI run of commit a6d86ae; the line is the nominal k/120.
+int1 at tt in the CI run of commit 3fa9653; the line is the nominal k/120.
 
 Electrical characteristics
 --------------------------
 
-Figures are from the CI run of commit a6d86ae on a clean clone (``.ci/run``,
+Figures are from the CI run of commit 3fa9653 on a clean clone (``.ci/run``,
 ``signoff run signoff/vestrim.toml`` and ``signoff run signoff/int1.toml``).
 The source column says what made each figure: **ext.** is the transistor
 circuit with int1 as its extraction, **sch.** a block bench on the schematic,
@@ -179,9 +179,9 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      - Source
    * - Peak SNDR in 20 kHz
      - ≥ 80 dB
-     - 81.6 at -3.5 dBFS
-     - 81.9 at -6.5 dBFS
-     - 80.7 at -3.5 dBFS
+     - 81.7 at -4.5 dBFS
+     - 82.0 at -4.5 dBFS
+     - 81.0 at -3.5 dBFS
      - model
    * - Bitstream mean error at +0.3 FS, code 0
      - ≤ 0.03 FS
@@ -197,9 +197,9 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      - model, ext.
    * - Residual offset after trim, bridge ±25% FS
      - ≤ 0.01 FS
-     - 0.0062
      - 0.0056
-     - 0.0057
+     - 0.0056
+     - 0.0061
      - model with trim_sar
    * - Trim code ±31 mean error
      - ≤ 0.03 FS
@@ -262,9 +262,13 @@ Mismatch figures are the mean ± 3 sigma of 30 samples.
      -
      - routed layout
 
-Peak SNDR meets 80 dB at every corner, by 0.7 dB at ff. The model's noise
-at -4 dBFS is 34 to 38 uV without noise sources (32 uV for the ideal loop),
-12 to 19 uV of kT/C, 15 to 25 uV of ota1 thermal noise and 15 to 17 uV of
+Peak SNDR meets 80 dB at every corner, by 1.0 dB at ff. Runs whose block
+parameters differed only from the fifth significant digit on (a change of
+solver in characterisation decks) moved it by 0.1 to 0.5 dB, so the figure
+carries about half a decibel of spread from the record itself (design
+notes, section on the model's spread). The model's noise
+at -4 dBFS is 31 to 39 uV without noise sources (32 uV for the ideal loop),
+12 to 18 uV of kT/C, 15 to 24 uV of ota1 thermal noise and 15 to 18 uV of
 ota1 flicker noise, against a budget of 29, 18, 14 and 8 uV; the flicker and
 thermal lines are missed and recorded in the design notes, which also give
 the runs.
@@ -273,11 +277,11 @@ the runs.
 
 Peak SNDR against input amplitude at the three corners, from the model with
 noise estimated from .noise and kT/C (``model`` bench, CI run of commit
-a6d86ae).
+3fa9653).
 
 .. image:: spectrum.png
 
-The spectrum is the model's bitstream at tt at -3.5 dBFS, 65,536 cycles with a
+The spectrum is the model's bitstream at tt at -4.5 dBFS, 65,536 cycles with a
 7-term Blackman-Harris window, from the same run.
 
 .. image:: power.png
@@ -290,7 +294,7 @@ Layout of the first integrator
 
 The core of the first integrator (int1) is drawn: 62,249 um², 3,541 fF of
 extracted wiring, clean in KLayout's and Magic's DRC and matched in netgen
-(``signoff run signoff/int1.toml`` in the CI run of commit a6d86ae).
+(``signoff run signoff/int1.toml`` in the CI run of commit 3fa9653).
 
 .. image:: int1_layout.png
 

@@ -2030,6 +2030,59 @@ is at -93.7 dBFS against a median bin of -112.8 dBFS. Noise sets the peak.
 Before the resize of ota1 the CI run of 52415c4 gave 79.0, 72.7 and 79.9 dB at
 tt, ss and ff.
 
+Spread of the model's peak SNDR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 3fa9653 solves ``int1_gain`` and ``trim_weights`` with KLU in place of
+Sparse (section on CI time). The circuit did not change, and no printed figure
+of those benches moved: the 30 samples of ``int1_gain`` at ss give 65.559 to
+68.347 dB in both CI runs, and the ten trim weights agree to their fourth
+digit. The staircase that the characterisation runs moved the model's
+``int1_error`` terms in the fifth or sixth significant digit only
+(``int1_error_1`` 3.542620e-4 against 3.542630e-4 at ss, scratch runs of
+``signoff sim signoff/vestrim.toml model --corner ss_n40C_1v62 -j 1 --samples
+0``). The model's figures still moved, in the CI runs of a6d86ae and 3fa9653:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, a6d86ae / 3fa9653
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Peak SNDR (dB), at (dBFS)
+     - 81.62 at -3.5 / 81.72 at -4.5
+     - 81.85 at -6.5 / 82.03 at -4.5
+     - 80.74 at -3.5 / 80.98 at -3.5
+   * - Noise at -4 dBFS without sources (uV)
+     - 35.8 / 30.6
+     - 37.5 / 38.7
+     - 33.6 / 37.1
+   * - kT/C, ota1 thermal, ota1 flicker (uV)
+     - 15.0, 19.6, 16.5 / 14.7, 20.0, 16.2
+     - 11.7, 15.4, 14.8 / 11.8, 15.2, 14.7
+     - 18.6, 24.7, 17.1 / 18.2, 24.1, 17.5
+   * - All sources (uV)
+     - 47.9 / 48.2
+     - 51.9 / 48.9
+     - 52.4 / 51.6
+   * - ``trim_residual`` (FS)
+     - 0.0062 / 0.0056
+     - 0.0056 / 0.0056
+     - 0.0057 / 0.0061
+
+A scratch run at ss with KLU in the two step decks as well, which moved
+``int1_kick`` from 1.715122 to 1.715007, gave 82.35 dB against 81.85 dB for the
+decks of a6d86ae; KLU made the step deck slower (42.7 s against 38.4 s), so
+the step decks keep Sparse. The loop is chaotic: a change in the fifth digit
+of one parameter gives another bitstream, and so another record of the same
+statistics. The peak SNDR therefore carries a spread of about half a decibel
+from the record alone, of the order of the ``sndr`` row's margin at ff (1.0 dB
+in the run of 3fa9653). With half of ota1's bias (the model fault) tt gave
+82.5 dB, above its figure without the fault, which shows the same spread.
+Averaging several records at each amplitude (other tone phases or noise
+seeds) would narrow it at a cost in model time; it was not tried.
+
 Noise budget
 ~~~~~~~~~~~~
 
@@ -2210,6 +2263,10 @@ and reruns ``model`` at every corner; in the CI run of commit a6d86ae:
 
 The fault is caught by ``sndr`` at ss only. The resized ota1 slews fast
 enough at tt and ff that half its current still meets the row there. In the
+CI run of 3fa9653 the fault gave 82.54, 78.40 and 79.998 dB at tt, ss and ff
+(81.72, 82.03 and 80.98 dB without it), so ff also fell below 80 dB by a few
+thousandths, within the model's spread (section on the spread of the peak
+SNDR); the miss at ss is the fault's own. In the
 run of 52415c4, before the resize, the same fault took ff from 79.9 to
 56.9 dB, but ``sndr`` then failed without the fault too.
 
@@ -2286,6 +2343,66 @@ was a correction:
 
 CI time with the model and the trim logic
 -----------------------------------------
+
+On this machine the clean-clone CI run of commit 741f5ae, whose circuit,
+benches and layout are those of a6d86ae, took 2,210 s with eight runs at once
+and 224.2 CPU minutes, over the 180 CPU minutes that CI is held to. Every
+figure but the CPU times was that of a6d86ae. The same benches took longer,
+alone as well as in CI: ``loop_dc`` at tt on the extracted int1 took 592 s
+alone (``signoff sim signoff/vestrim.toml loop_dc --corner tt_027C_1v80 -j 1
+--samples 0``) against 382 to 513 s on the machine of the earlier runs, and
+655 s within that CI run. ``int1_gain`` at tt took 70 s alone, 72 s with
+three other runs beside it, and 78 to 87 s a run with eight at once in CI, so
+eight runs at once cost each run about a fifth more CPU time through the
+shared cache and memory, while four cost almost nothing.
+
+Commit 3fa9653 made two changes. ``int1_gain`` and ``trim_weights`` are solved
+with KLU in place of Sparse, 62 against 72 s and 137 against 168 s at tt with
+the same printed figures (the section on the spread of the peak SNDR gives
+what the model made of it); KLU made the step deck ``char_int1_step`` slower,
+so it keeps Sparse. And ``make test`` runs at most four sign-off runs at once.
+Its clean-clone CI run took 3,141 s and 188.7 CPU minutes (11,222 s user and
+100 s system), both configurations SIGNOFF PASS, still 8.7 minutes over the
+180. ``loop_dc`` at tt took 575 s in ``model_match`` there, as it did alone,
+so fewer runs at once would not take more off. The ngspice runs of that CI
+run took, by the time from each deck to the end of its log (one thread a run;
+the rest of the 188.7 minutes is signoff, extraction, the models in Icarus,
+the flow and pytest):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - CPU minutes
+   * - the transient loops on the extracted int1: ``loop_dc`` (3),
+       ``loop_dc`` within ``model_match`` (3), ``loop_trim`` (2)
+     - 77.6
+   * - ``int1_gain``, 30 samples at ss
+     - 32.6
+   * - ``trim_weights``: its row (3), the two trim faults (6), within
+       ``trim_search`` (3)
+     - 29.3
+   * - ``int1_gain`` (12) and ``char_int1_step`` (12) within the
+       characterisations, and signoff/int1.toml (3)
+     - 23.4
+   * - ``comp_offset``, 30 samples at three corners
+     - 8.3
+   * - every other ngspice run
+     - 6.3
+   * - all ngspice runs (452)
+     - 177.4
+
+A profile of a 30-cycle form of ``loop_dc`` at tt (``rusage all``) spent 74%
+of its transient in loading the devices and 13% in factoring, over 5,998
+timepoints (about 200 a clock, 14% of them rejected) and four Newton
+iterations a point; Gear's method took 53% longer with 2,216 rejected points,
+and a 4 ns step bound in ``int1_gain`` took as long as 2 ns, because the
+error control sets the step there. What is left to try: loading
+``trim_weights`` with int2's sampling network in place of the whole int2; a
+shorter start of the loop benches, whose 32 discarded cycles are 11% of each
+run; and the delay run of ``comp_offset``, whose 0.05 ns step bound is about a
+third of each run (a 1 ns bound moved the delay by 2 ps and the power by
+0.3%). The figure stands in ``signoff/pending`` as ``ci_cpu``.
 
 The clean-clone CI run of commit a6d86ae, with ota1 resized, took 1,757 s on 8
 cores and 173.7 CPU minutes (10,335 s user and 86 s system), within the 180

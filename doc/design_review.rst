@@ -220,7 +220,7 @@ concrete case; the runs named beside it are recorded in the design notes.
        eight runs, so a 560 s loop run passes its 40-minute time-out, which
        fails the check.
      - serious
-     - The job count comes from ``nproc``; int1_gain is loaded by int2's
+     - The job count comes from ``nproc``, at most four; int1_gain is loaded by int2's
        sampling network alone, comp_offset bisects, and the loop benches
        run faster; every long bench's time-out is at least twice its
        measured CPU time.

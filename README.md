@@ -66,10 +66,14 @@ review (doc/design_review.rst) keep what was learned and what was checked.
 ## Results
 
 The figures below come from `signoff run` on both configurations in the CI
-run of commit a6d86ae on a clean clone (`.ci/run`: report.json, spec/values.csv
+run of commit 3fa9653 on a clean clone (`.ci/run`: report.json, spec/values.csv
 and the run folders under build/signoff/int1/ and build/signoff/vestrim/).
-Both configurations ended SIGNOFF PASS. The run took 1,757 s on 8 cores and
-173.7 CPU minutes, within the 180 CPU minutes that CI is held to. Corners are
+Both configurations ended SIGNOFF PASS. The run took 3,141 s on 8 cores with
+at most four runs at once and 188.7 CPU minutes, over the 180 CPU minutes that
+CI is held to (`ci_cpu` in signoff/pending; the design notes give where the
+time goes). Apart from sndr, sndr_stretch and trim_residual, which the model
+gives with a spread of its own, every figure equals that of the CI run of
+a6d86ae, whose circuit this is. Corners are
 tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows give the
 mean ± 3 sigma of 30 samples. The netlist column says what int1 was in the
 bench: **ext.** is int1's extraction from `layout/int1.py` with every other
@@ -77,7 +81,7 @@ cell schematic, **sch.** is a block bench on the schematic, **model** is the
 real-number model with that corner's block parameters (characterised in the
 same bench on the ext. netlist) and noise estimated from .noise and kT/C. signoff's own
 table labels every row of signoff/vestrim.toml "schematic", while each run's
-cells.spice there holds int1's 845 extracted coupling capacitors, so the
+cells.spice there holds int1's 845 extracted wiring capacitors, so the
 column below follows the netlists.
 
 | Row | Limit | tt | ss | ff | Netlist |
@@ -104,10 +108,10 @@ column below follows the netlists.
 | bias_start_time, 0.1 us / 10 us ramp | ≤ 5 us | 1.39 / 1.27 | 1.26 / 1.09 | 1.64 / 1.30 | sch. |
 | comp_trip_high, offset + hysteresis | ±30 mV | -10.7 to 9.5 | -11.1 to 9.8 | -9.9 to 8.8 | sch. |
 | comp_trip_low, offset - hysteresis | ±30 mV | -10.9 to 9.3 | -11.3 to 9.6 | -10.1 to 8.6 | sch. |
-| sndr, peak SNDR in 20 kHz | ≥ 80 dB | 81.6 at -3.5 dBFS | 81.9 at -6.5 dBFS | 80.7 at -3.5 dBFS | model |
-| sndr_stretch (printed, gates nothing) | ≥ 86 dB | 81.6 | 81.9 | 80.7 | model |
+| sndr, peak SNDR in 20 kHz | ≥ 80 dB | 81.7 at -4.5 dBFS | 82.0 at -4.5 dBFS | 81.0 at -3.5 dBFS | model |
+| sndr_stretch (printed, gates nothing) | ≥ 86 dB | 81.7 | 82.0 | 81.0 | model |
 | model_match, 256-cycle mean, model against transistors | ≤ 0.02 FS | 0.0078 | 0 | 0.0078 | model, ext. |
-| trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0062 | 0.0056 | 0.0057 | model with trim_sar |
+| trim_residual, worst residual after the search, bridge ±25% FS, ota1 offset ±3 sigma | ≤ 0.01 FS | 0.0056 | 0.0056 | 0.0061 | model with trim_sar |
 | logic_bench, failed checks of trim_bench (422 checks) | 0 | 0 | | | RTL, ideal model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and mapped netlist |
 | logic_setup_slack / logic_hold_slack, slow and fast corners, 5% derate | ≥ 0 ns | 18.29 / 0.0995 | | | routed layout |
@@ -122,15 +126,17 @@ All four planted faults are caught. The logic fault `trim_sar_truncate` (a
 magnitude bit kept while more than 512 ones are counted) fails `logic_bench`
 with 22 failures. The model fault `ota1_bias_half` (half of ota1's bias feed
 left out of bias.spice) brings the model's peak SNDR at ss_n40C_1v62 from
-81.9 to 78.2 dB and fails `sndr` there; at tt and ff the row still holds with
-the fault. Two planted faults are caught by `trim_weight` at every corner:
+82.0 to 78.4 dB and fails `sndr` there; at ff it gave 79.998 dB (81.0 without
+the fault) and at tt 82.5 dB, so only the miss at ss is the fault's own
+(the design notes give the spread of the model's figure). Two planted faults are caught by `trim_weight` at every corner:
 `swap_trim_groups` (the 8-unit and 16-unit groups on each other's code bits,
-7.967 to 8.059 units) and the layout fault `dac16_under_top_spines` (both
+7.967 to 8.060 units) and the layout fault `dac16_under_top_spines` (both
 16-unit feeds run under their top-plate spines, 0.338 to 0.681 units). The
 rows `trim_mean` and `dc_mean` cannot see the first, because their codes (0,
 +31, -31) select no group or both groups. What is not met or not built stands
-in `signoff/pending`, which CI prints: the extracted loop's run time against
-the plan, the output common mode's spread and a label of signoff's tables. Two
+in `signoff/pending`, which CI prints: CI's CPU time, the extracted loop's
+run time against the plan, the output common mode's spread and a label of
+signoff's tables. Two
 budget lines of the noise budget are also missed (ota1's flicker and thermal
 noise, doc/design_notes.rst), while the row they serve, `sndr`, is met.
 
@@ -147,7 +153,7 @@ every failure stands on the pending list (`signoff/pending`).
     make test       # the project's own tests, then signoff run on signoff/int1.toml and signoff/vestrim.toml
     make crossings  # the block benches at the crossings of supply, temperature and passives, outside CI
 
-`make test` runs as many jobs as `nproc` gives and fails unless the last line
+`make test` runs as many jobs as `nproc` gives, at most four, and fails unless the last line
 of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which
 installs what the checks use, runs `make test` and prints its wall time and
 the CPU minutes of every process it started.
