@@ -155,5 +155,6 @@ every failure stands on the pending list (`signoff/pending`).
 
 `make test` runs as many jobs as `nproc` gives, at most four, and fails unless the last line
 of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. CI runs `.ci/run`, which
-installs what the checks use, runs `make test` and prints its wall time and
-the CPU minutes of every process it started.
+installs what the checks use, runs `make test` and prints its wall time,
+the CPU minutes of every process it started and the open items of
+`signoff/pending`.
