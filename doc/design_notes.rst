@@ -2363,7 +2363,10 @@ what the model made of it); KLU made the step deck ``char_int1_step`` slower,
 so it keeps Sparse. And ``make test`` runs at most four sign-off runs at once.
 Its clean-clone CI run took 3,141 s and 188.7 CPU minutes (11,222 s user and
 100 s system), both configurations SIGNOFF PASS, still 8.7 minutes over the
-180. ``loop_dc`` at tt took 575 s in ``model_match`` there, as it did alone,
+180. The clean-clone CI run of aeee32b, which changed only the documents and
+``.ci/run``'s printing of the open items, took 3,385 s and 202.3 CPU minutes
+with the same figures, so the same benches moved by 7% between two runs on
+this machine. ``loop_dc`` at tt took 575 s in ``model_match`` there, as it did alone,
 so fewer runs at once would not take more off. The ngspice runs of that CI
 run took, by the time from each deck to the end of its log (one thread a run;
 the rest of the 188.7 minutes is signoff, extraction, the models in Icarus,
