@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/vestrim.toml
 CONFIGS := signoff/int1.toml signoff/vestrim.toml
-# at most four runs at once: with eight, each ngspice run took a fifth to a third more CPU time
-# than alone (shared cache and memory), which CI's CPU-time budget counts
+# at most four runs at once: with eight, an int1_gain run took 78 to 87 s of CPU time against 70 s
+# alone and 72 s with four (shared cache and memory), and CI's CPU-time budget counts it
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: tables layout sim test pytest signoff
