@@ -2366,7 +2366,11 @@ Its clean-clone CI run took 3,141 s and 188.7 CPU minutes (11,222 s user and
 180. The clean-clone CI run of aeee32b, which changed only the documents and
 ``.ci/run``'s printing of the open items, took 3,385 s and 202.3 CPU minutes
 with the same figures, so the same benches moved by 7% between two runs on
-this machine. ``loop_dc`` at tt took 575 s in ``model_match`` there, as it did alone,
+this machine. The clean-clone CI run of 579f820 (a comment changed in the
+Makefile), started as the checklist gives it with only the shared folder
+beside the clone, took 2,872 s and 171.0 CPU minutes with the same figures:
+within the 180, but three runs of the same benches span 171.0 to 202.3
+minutes, so the row stays pending. ``loop_dc`` at tt took 575 s in ``model_match`` there, as it did alone,
 so fewer runs at once would not take more off. The ngspice runs of that CI
 run took, by the time from each deck to the end of its log (one thread a run;
 the rest of the 188.7 minutes is signoff, extraction, the models in Icarus,

@@ -71,7 +71,8 @@ and the run folders under build/signoff/int1/ and build/signoff/vestrim/).
 Both configurations ended SIGNOFF PASS. The run took 3,141 s on 8 cores with
 at most four runs at once and 188.7 CPU minutes, over the 180 CPU minutes that
 CI is held to (`ci_cpu` in signoff/pending; the design notes give where the
-time goes). Apart from sndr, sndr_stretch and trim_residual, which the model
+time goes; two later runs of the same benches took 202.3 and 171.0 CPU
+minutes). Apart from sndr, sndr_stretch and trim_residual, which the model
 gives with a spread of its own, every figure equals that of the CI run of
 a6d86ae, whose circuit this is. Corners are
 tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows give the
