@@ -15,6 +15,26 @@ its rising edge. The edge is acted on only while the logic is idle. START
 raised between two edges is therefore taken on the third rising edge of CLK,
 and START raised at an edge on the second or third.
 
+The three flops of each pin are set by reset and held high through a search.
+An edge therefore counts only after the pin has been sampled low, on a clock
+edge after the release of reset or after the edge that ends the search. A pin
+held high through the release of reset is no edge, and neither is a START or
+LOAD raised during a search, including one that is still in the synchroniser
+when the search ends.
+
+.. list-table:: Edges that are taken
+   :header-rows: 1
+
+   * - Situation
+     - START or LOAD is taken when it is
+   * - after reset
+     - low at a rising edge of CLK from the third after RESET_N rises (the
+       fourth when the release falls on an edge), then high
+   * - after a search
+     - low at a rising edge of CLK after the one on which DONE rose, then high
+   * - otherwise, while idle
+     - low at a rising edge of CLK, then high
+
 An accepted START sets TRIM to 0, clears DONE and starts step 0. Each step is
 1,040 cycles. The first 16 are discarded and the ones of Y are counted over the
 next 1,024. At the last cycle of a step the decision is taken and the next
@@ -36,11 +56,10 @@ trial code is set on the same edge:
 
 DONE rises on the edge that ends step 5, 6,240 cycles after the accepted edge,
 and the logic is idle again. A LOAD edge while idle copies CODE to TRIM and
-sets DONE on the same edge. START and LOAD edges during a search are consumed
-by the edge flop and have no effect, so a level still high when the search ends
-starts nothing. When both rise in the same cycle while idle, START wins. A
-START already high when reset is released counts as a rising edge, because
-the synchroniser leaves reset at 0.
+sets DONE on the same edge. When START and LOAD rise in the same cycle while
+idle, LOAD is taken and the START edge is dropped. In the field the stored
+code is put back with LOAD and a search on the real bridge would null the
+temperature signal, so LOAD is the safe choice.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +78,12 @@ the synchroniser leaves reset at 0.
      - bitstream, sampled on every rising edge of CLK during a search
    * - START
      - in
-     - asynchronous level; its synchronised rising edge starts a search while idle
+     - asynchronous level, held low in the field; its synchronised rising edge
+       starts a search while idle
    * - LOAD
      - in
-     - asynchronous level; its synchronised rising edge copies CODE to TRIM while idle
+     - asynchronous level; its synchronised rising edge copies CODE to TRIM
+       while idle, and wins over START in the same cycle
    * - CODE[5:0]
      - in
      - stored code, stable while LOAD is high
@@ -73,9 +94,9 @@ the synchroniser leaves reset at 0.
      - out
      - low from an accepted START to the end of the search, high after a LOAD
 
-Synthesis with Yosys maps it to 208 cells and 2,161 um2 (the flow's
-1_2_yosys stage). The routed block has 245 logic cells and 2,601 um2, of which
-28 are hold delay cells and 5 are clock buffers.
+Synthesis with Yosys maps it to 213 cells and 2,195 um2 (the flow's
+1_2_yosys stage). The routed block has 243 logic cells and 2,564 um2, of which
+4 are hold buffers and 5 are clock buffers.
 
 Rules that the testbench checks
 -------------------------------
@@ -88,6 +109,14 @@ Rules that the testbench checks
 * START held high from before a search until after DONE starts exactly one
   search, and DONE stays high with TRIM at the found code until the next
   rising edge of START.
+* START or LOAD held high through the release of reset starts no search and
+  loads nothing, and a later edge is still taken. A part whose START pin sits
+  high at power-up therefore keeps the code that LOAD puts back.
+* When START and LOAD rise in the same cycle, TRIM takes CODE and no search
+  follows.
+* START or LOAD raised within the last three clocks of a search (2.5, 1.5
+  and 0.5 clocks before the edge that ends it), or half a clock after that
+  edge, is dropped. Raised one and a half clocks after it, it is taken.
 * START and LOAD that change at a clock edge reach the state through the
   two-flop synchronisers only.
 
@@ -103,13 +132,17 @@ cycles and high after them, and the final code. Searches with the model also
 check the residual u - t against 1% FS, with t = s k/120. Each failed check
 prints one line that names it, and the bench ends with ``failures = N``.
 
-Command, from the project's root::
+The bench's command, ``tb/run.sh trim_bench``, runs this testbench and then
+the procedure testbench below, and prints the failures of both as one
+``failures = N``. Command, from the project's root::
 
-    signoff sim signoff/vestrim.toml trim_bench -j 1
+    signoff sim signoff/vestrim.toml trim_bench -j 1 --out DIR
 
-Result: 422 checks, ``failures = 0``, in 7.7 s of CPU time (``bash tb/run.sh
-trim_bench``, the command that the bench runs, with the ideal parameters). The
-figures of the CI run are in the README.
+Result: 547 checks in tb/trim_bench.sv and 48 in tb/trim_procedure.sv,
+``failures = 0``. Both together took 16.8 s of CPU time, and the former
+bench (422 checks) took 8.4 s beside them on the same machine, a ratio of 2.0.
+The machine was loaded (load average about 8 on 8 cores), so both times are
+high. The figures of the CI run are in the README.
 
 .. list-table:: Searches with the model, ideal loop
    :header-rows: 1
@@ -257,20 +290,104 @@ seen, and the window holds the given number of ones.
      - passed
    * - START and LOAD together
      - after a LOAD of +9, LOAD raised with CODE = -22 and START a quarter
-       period later in the same cycle: DONE falls at the third edge, one search
-       follows (+22), TRIM never takes -22, and no load or search follows with
-       both held high for 2,080 cycles
+       period later in the same cycle: +9 is kept for two edges, TRIM = -22
+       and DONE high at the third, and no search follows with both held high
+       for 7,280 cycles. Both raised at once after reset with CODE = +5 give
+       the same with +5.
      - passed
    * - START through reset
-     - START raised while RESET_N is low and held high to 2,080 cycles after
-       DONE: the search is taken at the fifth edge after release (-24), DONE
-       rises once after 6,240 cycles and stays high
+     - START raised while RESET_N is low and held high: TRIM = 0 and DONE low
+       for 7,280 cycles after the release, then a LOAD of +9 taken at the third
+       edge and held for 2,080 cycles with START still high. START lowered and
+       raised again then starts a search (-24).
+     - passed
+   * - LOAD through reset
+     - LOAD raised while RESET_N is low and held high: nothing is loaded for
+       2,080 cycles, and +30 is taken once LOAD is lowered and raised again
+     - passed
+   * - late edges
+     - a search with the model at +13.7% FS (+17), START lowered in step 2 and
+       START or LOAD raised on the falling edge of CLK 2.5, 1.5 and 0.5 clocks
+       before the edge that ends the search and 0.5 clocks after it: TRIM stays
+       +17 with DONE high for 2,080 cycles. Raised 1.5 clocks after that edge,
+       START starts a second search (+17) and LOAD gives -22 at the third edge
      - passed
 
-The bench was also run against six changed copies of the RTL (one-flop
-synchroniser, 15 discarded cycles, a START level in place of its edge, LOAD
-acted on during a search, sign taken at 512, DONE a step early). Each gave
-between 3 and 219 failures.
+The bench was run with both testbenches against eight changed copies of the
+RTL. Each was caught:
+
+.. list-table:: Changed copies of the RTL
+   :header-rows: 1
+
+   * - Change
+     - Failures (trim_bench + trim_procedure)
+   * - one-flop synchroniser
+     - 261 + 8
+   * - 15 discarded cycles
+     - 313 + 4
+   * - a START level in place of its edge
+     - 415 + 28
+   * - synchronisers cleared by reset, the former RTL
+     - 2 + 0
+   * - synchronisers not held during a search, the former RTL
+     - 6 + 0
+   * - START wins over LOAD, the former RTL
+     - 4 + 0
+   * - sign taken at 512
+     - 3 + 0
+   * - DONE a step early
+     - 67 + 8
+
+The former RTL itself, with all three of those faults, gives 12 failures in
+tb/trim_bench.sv and none in tb/trim_procedure.sv, because the procedures keep
+clear of the cases it got wrong.
+
+Procedure testbench
+-------------------
+
+tb/trim_procedure.sv follows the two procedures of the datasheet's tester
+procedure section step by step, with trim_sar and vestrim_model
+(model/ideal.params) in the loop. The tester drives RESET_N, START, LOAD and
+CODE and times its waits in microseconds from its own start, which falls at a
+different phase of CLK in every case. It reads DONE and TRIM and counts the
+ones of Y on rising edges of CLK, as the datasheet says. Each check names the
+procedure, the case and the step (for example ``finding at +0.2110 FS, step
+6: DONE high within 1,250 us``). Besides the tester's own limits, the bench
+checks the times that the datasheet states, 6,242 to 6,243 T from START to
+DONE and 2 to 3 T from LOAD to DONE.
+
+For each of four bridge offsets the code is found, and then restored after a
+new reset with the same bridge. After the restore the bench counts 16,384
+cycles more, in which TRIM and DONE must hold (so no search runs) and the
+residual must stay within 1% FS.
+
+.. list-table:: Procedures with the model, ideal loop
+   :header-rows: 1
+
+   * - Bridge offset (FS)
+     - Code found
+     - Ones in 16,384, finding step 8
+     - Ones in 16,384 after restoring
+   * - +0.2110
+     - +25
+     - 8,214
+     - 8,214
+   * - -0.2275
+     - -27
+     - 8,171
+     - 8,171
+   * - +0.0440
+     - +5
+     - 8,211
+     - 8,211
+   * - -0.0625
+     - -7
+     - 8,158
+     - 8,157
+
+With LOAD raised 0.2 us after the release of reset in place of the 1 us of
+restoring step 2, every restore times out at step 5 and the bench reports 16
+failures, which is the case that step 2 guards against.
 
 Reset test
 ----------
@@ -342,7 +459,7 @@ late derates on cells and nets and recovery and removal checks on.
 
 Command::
 
-    signoff sim signoff/vestrim.toml trim_flow -j 1
+    signoff sim signoff/vestrim.toml trim_flow -j 1 --out DIR
 
 .. list-table:: Figures from the routed layout
    :header-rows: 1
@@ -351,14 +468,14 @@ Command::
      - Slow
      - Fast
    * - setup slack
-     - 18.294 ns (CODE to TRIM, 20 ns bound)
-     - 19.487 ns
+     - 18.330 ns (CODE to TRIM, 20 ns bound)
+     - 19.537 ns
    * - setup slack, clocked paths
-     - 73.0 ns
+     - 73.1 ns
      - 78.1 ns
    * - hold slack
-     - 0.769 ns
-     - 0.0995 ns (ones[9] to itself)
+     - 0.779 ns (ones[9] to itself)
+     - 0.0952 ns (TRIM[3] to itself)
    * - detailed-route violations
      - 0
      -
@@ -366,10 +483,12 @@ Command::
      - 0
      -
 
-The script prints ``setup_slack_ns = 18.2941``, ``hold_slack_ns = 0.0995`` and
-``route_violations = 0``. The die is 82.6 by 82.6 um at 35% core utilisation.
-CPU time: 2.0 min (110 s user, 12 s system, 2.0 min wall), most of it the
-router's pin access, done twice (25 s and 24 s).
+The script prints ``setup_slack_ns = 18.3300``, ``hold_slack_ns = 0.0952`` and
+``route_violations = 0`` (``flow/run.sh DIR``, the bench's command, on the RTL
+with the synchronisers held through reset and search). The die is 83.2 by
+83.2 um at 35% core utilisation. CPU time: 2.4 min (129 s user, 13 s system,
+2.4 min wall on a shared machine), most of it in global and detailed routing
+(40 s and 46 s).
 
 Fault
 -----
@@ -380,11 +499,15 @@ patch applied::
 
     signoff sim signoff/vestrim.toml trim_bench -j 1
 
-gives ``failures = 22`` with ``bash tb/run.sh trim_bench`` in the patched copy
-(row logic_bench missed) against 0 without it. The misses are the pattern
-cases with last counts 511 and 512 (positive) and 512 and 513 (negative), both
-threshold cases, and the model searches at +25%, -25%, 11/120, -15.20%,
-+17.92%, START held, START after LOAD, START and LOAD together (step 5 holds
-+23) and START through reset (step 3 holds -28). The residual
-check alone catches one of them (-15.20% gives -0.01033 FS), which matches the
-review's estimate that about 1% of offsets fail under truncation.
+gives ``failures = 34`` with ``bash tb/run.sh trim_bench`` in the patched copy
+(row logic_bench missed) against 0 without it, 32 in tb/trim_bench.sv and 2 in
+tb/trim_procedure.sv. The misses are the pattern cases with last counts 511
+and 512 (positive) and 512 and 513 (negative), both threshold cases, and the
+pattern cases with counts 510 and 509 and 514 and 515. Among the searches with
+the model, those at +25%, -25%, 11/120, -15.20% and +17.92% miss, as do START
+held, START after LOAD, START through reset (step 3 holds -28) and the ten
+late-edge cases at +13.7% (+16 in place of +17). The procedure testbench finds
+-26 in place of -27 at -22.75%, whose residual then fails step 8 (8,104 ones)
+and the check after the restore (8,103). The residual check of the sequence
+bench alone catches one of its cases (-15.20% gives -0.01033 FS), which
+matches the review's estimate that about 1% of offsets fail under truncation.

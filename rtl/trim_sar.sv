@@ -20,13 +20,24 @@ module trim_sar (
     if (!RESET_N) {reset_n_sync, reset_meta} <= 2'b00;
     else          {reset_n_sync, reset_meta} <= {reset_meta, 1'b1};
 
+  // search state
+  logic        busy;
+  logic [2:0]  step;
+  logic [10:0] cycle;
+  logic [10:0] ones;
+
   // two-flop synchronisers, third stage for the edge
+  // every stage is held high through reset and through a search, so an edge needs a low level
+  // sampled after the release or after the search, and a pin already high by then does nothing
   logic [2:0] start_pipe, load_pipe;
 
   always_ff @(posedge CLK or negedge reset_n_sync)
     if (!reset_n_sync) begin
-      start_pipe <= '0;
-      load_pipe  <= '0;
+      start_pipe <= '1;
+      load_pipe  <= '1;
+    end else if (busy) begin
+      start_pipe <= '1;
+      load_pipe  <= '1;
     end else begin
       start_pipe <= {start_pipe[1:0], START};
       load_pipe  <= {load_pipe[1:0], LOAD};
@@ -34,12 +45,6 @@ module trim_sar (
 
   wire start_rise = start_pipe[1] & ~start_pipe[2];
   wire load_rise  = load_pipe[1] & ~load_pipe[2];
-
-  // search state
-  logic        busy;
-  logic [2:0]  step;
-  logic [10:0] cycle;
-  logic [10:0] ones;
 
   wire         counting = cycle >= 11'(Settle);
   wire         last     = cycle == 11'(StepCycles - 1);
@@ -57,16 +62,18 @@ module trim_sar (
       TRIM  <= '0;
       DONE  <= 1'b0;
     end else if (!busy) begin
-      if (start_rise) begin
+      // LOAD wins over START in the same clock, because the field restores its code with LOAD
+      // and must never search on the real bridge
+      if (load_rise) begin
+        TRIM <= CODE;
+        DONE <= 1'b1;
+      end else if (start_rise) begin
         busy  <= 1'b1;
         step  <= '0;
         cycle <= '0;
         ones  <= '0;
         TRIM  <= '0;
         DONE  <= 1'b0;
-      end else if (load_rise) begin
-        TRIM <= CODE;
-        DONE <= 1'b1;
       end
     end else if (!last) begin
       cycle <= cycle + 11'd1;

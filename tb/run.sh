@@ -8,11 +8,20 @@ mkdir -p "$work"
 
 case $bench in
   trim_bench)
+    # the sequence bench, then the datasheet's tester procedures, one failure count for both
     model=${2:-model/vestrim_model.sv}
     params=${3:-model/ideal.params}
-    iverilog -g2012 -o "$work/trim_bench.vvp" -s trim_bench tb/trim_bench.sv rtl/trim_sar.sv "$model"
-    vvp -n "$work/trim_bench.vvp" +params="$params" | tee "$work/trim_bench.log"
-    grep -Eq '^failures = [0-9]+$' "$work/trim_bench.log"
+    total=0
+    for part in trim_bench trim_procedure; do
+      iverilog -g2012 -o "$work/$part.vvp" -s $part tb/$part.sv rtl/trim_sar.sv "$model"
+      vvp -n "$work/$part.vvp" +params="$params" > "$work/$part.log"
+      count=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' "$work/$part.log")
+      [ -n "$count" ] || { echo "trim_bench: no failure count from $part" >&2; exit 1; }
+      grep -v '^failures = ' "$work/$part.log" || true
+      echo "$part: $count failures"
+      total=$((total + count))
+    done
+    echo "failures = $total"
     ;;
 
   trim_reset)

@@ -195,6 +195,45 @@ module trim_bench;
     idle(4);
   endtask
 
+  // START or LOAD raised on a falling CLK edge, ahead - 0.5 clocks before the edge that ends the
+  // search, so 0 and -1 fall after it and only -1 may be taken
+  task automatic late_edge(input bit is_load, input int ahead);
+    string name;
+    if (ahead > 1) name = $sformatf("%0d clocks before the end", ahead);
+    else if (ahead == 1) name = "1 clock before the end";
+    else if (ahead == 0) name = "half a clock after the end";
+    else name = "1.5 clocks after the end";
+    name = {is_load ? "load" : "start", " raised ", name};
+    u = 0.137;
+    code = 6'b110110;
+    apply_reset;
+    @(negedge clk);
+    start = 1'b1;
+    fork
+      search(name, 3, 3, 1'b0);
+      begin
+        // the search ends on edge 3 + SearchCycles after START
+        idle(2 * StepCycles);
+        start = 1'b0;
+        repeat (3 + SearchCycles - 2 * StepCycles - ahead) @(posedge clk);
+        @(negedge clk);
+        if (is_load) load = 1'b1;
+        else start = 1'b1;
+      end
+    join
+
+    if (ahead >= 0)
+      hold_check({name, ": dropped"}, 2 * StepCycles, found, 1'b1);
+    else if (is_load) begin
+      idle(3);
+      check(trim === code && done === 1'b1, {name, ": TRIM = -22 and DONE high at the third edge"});
+    end else
+      search({name, ": taken"}, 3, 3, 1'b1);
+    start = 1'b0;
+    load = 1'b0;
+    idle(4);
+  endtask
+
   real offsets[] = '{0.01025, 0.2110, -0.2275, 0.25, -0.25, 11.0 / 120.0,
                      0.0, -0.01025, 0.0440, -0.0625, 0.1353, -0.1520, 0.1792, -0.2030,
                      0.2436, -0.2449};
@@ -340,7 +379,7 @@ module trim_bench;
     hold_check("load at a clock edge: held", 100, 6'b110001, 1'b1);
     load = 1'b0;
 
-    // START and LOAD rising in one cycle
+    // START and LOAD rising in one cycle: LOAD wins, and no search follows
     u = 0.183;
     apply_reset;
     load_code(6'b001001);
@@ -348,38 +387,78 @@ module trim_bench;
     @(negedge clk);
     load = 1'b1;
     #(Period / 4) start = 1'b1;
-    begin : together
-      int loaded;
-      loaded = 0;
-      fork
-        search("start and load together", 3, 3, 1'b1);
-        repeat (3 + SearchCycles) begin
-          @(posedge clk);
-          #1;
-          if (trim === code) loaded++;
-        end
-      join
-      check(loaded == 0, $sformatf("start and load together: TRIM never at CODE (%0d edges)", loaded));
-    end
-    hold_check("start and load together: no load or search after it", 2 * StepCycles, found, 1'b1);
+    idle(2);
+    check(trim === 6'b001001 && done === 1'b1, "start and load together: +9 kept before the third edge");
+    idle(1);
+    check(trim === code && done === 1'b1,
+          "start and load together: TRIM = -22 and DONE high at the third edge");
+    hold_check("start and load together: no search with both held high", SearchCycles + StepCycles,
+               code, 1'b1);
     start = 1'b0;
     load = 1'b0;
     idle(4);
 
-    // START high through the release of reset
+    code = 6'b000101;
+    apply_reset;
+    @(negedge clk);
+    start = 1'b1;
+    load = 1'b1;
+    idle(3);
+    check(trim === code && done === 1'b1,
+          "start and load together after reset: TRIM = +5 and DONE high at the third edge");
+    hold_check("start and load together after reset: no search with both held high",
+               SearchCycles + StepCycles, code, 1'b1);
+    start = 1'b0;
+    load = 1'b0;
+    idle(4);
+
+    // START high through the release of reset: no search, then a LOAD
     u = -0.196;
+    code = 6'b001001;
     @(negedge clk);
     reset_n = 1'b0;
     #(Period / 4) start = 1'b1;
     idle(3);
     @(negedge clk);
     reset_n = 1'b1;
-    // the reset synchroniser takes two edges, then START needs three more, so the
-    // search is taken at the fifth edge after release
-    search("start through reset", 5, 5, 1'b0);
-    hold_check("start through reset: one search only", 2 * StepCycles, found, 1'b1);
+    hold_check("start through reset: no search", SearchCycles + StepCycles, 6'b000000, 1'b0);
+    @(negedge clk);
+    load = 1'b1;
+    idle(3);
+    check(trim === code && done === 1'b1, "start through reset: LOAD of +9 taken at the third edge");
+    hold_check("start through reset: +9 held with START high", 2 * StepCycles, code, 1'b1);
     start = 1'b0;
-    hold_check("start through reset: released", 100, found, 1'b1);
+    load = 1'b0;
+    idle(4);
+    @(negedge clk);
+    start = 1'b1;
+    search("start through reset: START raised again", 3, 3, 1'b1);
+    start = 1'b0;
+    idle(4);
+
+    // LOAD high through the release of reset: nothing until it is raised again
+    code = 6'b011110;
+    @(negedge clk);
+    reset_n = 1'b0;
+    #(Period / 4) load = 1'b1;
+    idle(3);
+    @(negedge clk);
+    reset_n = 1'b1;
+    hold_check("load through reset: nothing loaded", 2 * StepCycles, 6'b000000, 1'b0);
+    load = 1'b0;
+    idle(4);
+    @(negedge clk);
+    load = 1'b1;
+    idle(3);
+    check(trim === code && done === 1'b1, "load through reset: +30 taken once LOAD is raised again");
+    load = 1'b0;
+    idle(4);
+
+    // START or LOAD raised in the last clocks of a search, or just after it
+    for (int ahead = 3; ahead >= -1; ahead--) begin
+      late_edge(1'b0, ahead);
+      late_edge(1'b1, ahead);
+    end
 
     $display("%0d checks", checks);
     $display("failures = %0d", failures);
