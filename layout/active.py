@@ -416,7 +416,7 @@ def ota(d, ox, oy, joins):
     r2a = Row(d, "n", vss_rail[3] + far_offset(0))
     r2a.add(sink_x, 3.2, 5.0, ["vbref"] + fixed_lower, ["vbref"] * len(fixed_lower))
     r2a.add(common_x, 2.4, 3.75, common, ["cmc"] * 4)
-    r2a.finish(["vbref", "cmc", "fn", "fp"], rail="vss", rail_box=vss_rail,
+    r2a.finish(["vbref", "fn", "cmc", "fp"], rail="vss", rail_box=vss_rail,
                reach={**reach("fn", "fp"), "vbref": (joins["vbref"] - 0.2, jump["vbref"] + 0.2),
                       "cmc": (joins["cmc"] - 0.2, jump["cmc"] + 0.2)})
 
@@ -425,8 +425,15 @@ def ota(d, ox, oy, joins):
     r2b.add(feed_x, 2.0, 5.0, ["vcp", "vss"], ["vbref"])
     r2b.add(snap(sink_x + sink_pitch), 3.2, 5.0, fixed_upper, ["vbref"] * (len(fixed_upper) - 1))
     r2b.add(common_x, 2.4, 3.75, common, ["cmc"] * 4)
-    r2b.finish(["vbref", "cmc", "fn", "fp", "vcp"], rail="vss",
+    r2b.finish(["vbref", "fn", "cmc", "fp", "vcp"], rail="vss",
                reach=reach("fn", "fp", "vbref", "cmc", "vcp"), rail_span=(feed_x - 0.3, sink_right + 0.3))
+
+    # cmc runs between the fold-node tracks, drawn to one length so that it couples to both alike
+    for row in (r2a, r2b):
+        low = min(row.tracks[net][1] for net in ("fn", "fp"))
+        high = max(row.tracks[net][2] for net in ("fn", "fp"))
+        for net in ("fn", "fp"):
+            hwire(d, "met2", low, high, row.tracks[net][0], TRACK)
 
     # input pair, BAAB in units of two fingers, in its own well tied to the tail
     columns, gates = [], []
@@ -496,7 +503,10 @@ def cmfb(d, ox, oy, joins, sizes=None):
     sizes = sizes or CMFB_SIZES
     tallest = max(sizes["n"], sizes["p"])
     top = oy + tallest      # diffusion tops, the rail side of both flipped rows
-    far = ["botp", "botn", "topp", "topn", "cmc", "outn", "vbref", "outp"]
+    # unequal coupling of the refresh capacitors' top plates to botp and botn tilts the output
+    # common mode with x1 (1.5 fF gave 11 mV/V), so vbref and cmc keep the top-plate tracks
+    # apart from the bottom-plate ones
+    far = ["botp", "botn", "vbref", "cmc", "topp", "topn", "outn", "outp"]
     rail_bottom = top + far_offset(len(far))
 
     # sense and refresh capacitors above the rails
@@ -508,10 +518,12 @@ def cmfb(d, ox, oy, joins, sizes=None):
                                       (sense, "cmc", "outn"), (refresh, "topn", "botn")):
         caps.append((mim(d, x, cap_y, side), top_net, bottom_net))
         x += side + 0.28 + 1.5
+    # the outn half mirrors the outp half, legs included
     legs = {}
-    for plate, top_net, bottom_net in caps:
-        legs.setdefault(bottom_net, []).append(("met3", plate[0] + 0.6, plate[1]))
-        legs.setdefault(top_net, []).append(("met4", plate[2] - 0.6, plate[1] + 0.6))
+    for index, (plate, top_net, bottom_net) in enumerate(caps):
+        outer, inner = (plate[0] + 0.6, plate[2] - 0.6) if index < 2 else (plate[2] - 0.6, plate[0] + 0.6)
+        legs.setdefault(bottom_net, []).append(("met3", outer, plate[1]))
+        legs.setdefault(top_net, []).append(("met4", inner, plate[1] + 0.6))
     reach = {}
     for net in far:
         points = [x for _, x, _ in legs.get(net, [])]
@@ -521,6 +533,12 @@ def cmfb(d, ox, oy, joins, sizes=None):
             points.append(ox - 0.7)
         if points:
             reach[net] = span(*points)
+
+    # the four refresh-plate tracks run the same length, so that every strip and leg that
+    # crosses one of them crosses its partner too
+    plates = ("botp", "botn", "topp", "topn")
+    low, high = min(reach[net][0] for net in plates), max(reach[net][1] for net in plates)
+    reach.update({net: (low, high) for net in plates})
 
     # transmission gates: each diffusion pairs the ph1 and ph2 switch of one node
     n_row = Row(d, "n", top, flip=True)
@@ -678,7 +696,7 @@ def bootstrap(d, ox, top_edge, reach):
 
 # DAC group switches
 
-DAC_WIDTHS = {1: (0.42, 0.42, 0.42), 2: (0.42, 0.42, 0.42), 4: (0.6, 0.42, 0.6),
+DAC_WIDTHS = {1: (0.42, 0.42, 1.2), 2: (0.42, 0.42, 1.2), 4: (0.6, 0.42, 1.2),
               8: (1.2, 0.42, 1.2), 16: (2.4, 0.6, 2.4), 89: (13.0, 3.0, 13.0)}
 FINGERS = {0.42: (0.42, 1), 0.6: (0.6, 1), 1.2: (1.2, 1), 2.4: (1.2, 2), 3.0: (1.5, 2), 13.0: (1.625, 8)}
 DAC_NEAR = {"vrefp": 0, "vrefn": 1, "vcm": 6}

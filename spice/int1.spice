@@ -34,16 +34,19 @@ xsum_n top_n p2 sum_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * DAC group switches, widths in step with the group so every group settles alike
 * vrefp pfet 9 kohm um at 1.3 V, vcm nfet 10 kohm um at 0.7 V, vrefn nfet 0.8 kohm um at 0.1 V
 * about 0.15 um per unit keeps each group near 0.5 ns, with 0.42 um the floor
+* vcm switches of the 1, 2 and 4 unit groups are 1.2 um: at ss, -40 C, 1.62 V an nfet passing
+* 0.7 V sits near its threshold, and at 0.42 um it left the drawn 1 and 2 unit groups, with
+* about 45 fF of wiring each, 0.2 V above vcm at the end of ph1 after a vrefp cycle
 * 2.4 um is drawn as 2 fingers of 1.2, 3 um as 2 of 1.5 and 13 um as 8 of 1.625
 xrefp_p1 dac_p1 pos_refp_b1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_p1 dac_p1 pos_refn1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_p1 dac_p1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcm_p1 dac_p1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_p2 dac_p2 pos_refp_b2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_p2 dac_p2 pos_refn2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_p2 dac_p2 cm2 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcm_p2 dac_p2 cm2 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_p4 dac_p4 pos_refp_b4 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xrefn_p4 dac_p4 pos_refn4 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_p4 dac_p4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xvcm_p4 dac_p4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_p8 dac_p8 pos_refp_b8 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefn_p8 dac_p8 pos_refn8 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_p8 dac_p8 cm8 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -55,13 +58,13 @@ xrefn_p89 dac_p89 pos_refn89 vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0
 xvcm_p89 dac_p89 cm89 vcm vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 ad=0.2356 as=0.2356 pd=1.915 ps=1.915 m=8 mult=8
 xrefp_n1 dac_n1 neg_refp_b1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_n1 dac_n1 neg_refn1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_n1 dac_n1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcm_n1 dac_n1 cm1 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_n2 dac_n2 neg_refp_b2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefn_n2 dac_n2 neg_refn2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_n2 dac_n2 cm2 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcm_n2 dac_n2 cm2 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_n4 dac_n4 neg_refp_b4 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xrefn_n4 dac_n4 neg_refn4 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcm_n4 dac_n4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xvcm_n4 dac_n4 cm4 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefp_n8 dac_n8 neg_refp_b8 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrefn_n8 dac_n8 neg_refn8 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcm_n8 dac_n8 cm8 vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
