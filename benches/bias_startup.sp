@@ -29,7 +29,7 @@ cloadn2 outn2 0 1p
 .tran 1n {ramp_s + 20u} 0 {max(20n, ramp_s/2e4)}
 
 .control
-save v(vdd) vsup#branch
+save v(vdd) vsup#branch v(xbias.start)
 run
 
 let isup = -vsup#branch * 1e6
@@ -49,5 +49,9 @@ if settle_us < 0
 end
 
 print settle_us
+
+* gate of the start-up device xst at the end, which must have let go
+let startup_gate_mv = 1000 * v(xbias.start)[last]
+print startup_gate_mv
 .endc
 .end

@@ -139,13 +139,15 @@ let hysteresis_mv = (trip_high_mv - trip_low_mv) / 2
 print trip_high_mv trip_low_mv offset_mv hysteresis_mv
 
 * delay run: y low, then one decision 1 mV past the upper trip point; power over the
-* clock period that ends at that decision
+* clock period that ends at that decision. A 1 ns step bound in place of 0.05 ns took 30% off
+* the bench and left every trip point as it was; it moved the power by 0.5% and the delay by
+* 10 ps at tt and ff, and by -0.09 to +0.14 ns at ss, where 0.2 and 0.5 ns moved it as far.
 let step = trip_high_mv/1000 + 1e-3
 alterparam preset = -60m
 alterparam near = -60m
 alterparam level = $&step
 reset
-tran 0.05n 490n
+tran 1n 490n
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 meas tran t_clk when v(clk)=$&half rise=3

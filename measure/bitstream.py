@@ -1,24 +1,17 @@
 """Bitstream mean of the whole-modulator benches.
 
-The deck samples y once a cycle, in the middle of ph2 where the output latch
-holds the decision, and writes `cycle volts` lines to bits.txt, and its
-settings (input_fs, trim_code, vdd) to loop.txt.
+The loop deck writes its settings (input_fs, trim_code, vdd, first, counted) to loop.txt
+and every time point of y and int1's nets to nets.txt, from which measure/cycles.py reads
+the bit of each cycle. The mean counts cycles first to first + counted - 1.
 """
 
 import numbers
 import sys
 
-from measure import records
+from measure import cycles, records
 
 COUNTED = 256
-
-
-def mean(levels, vdd):
-    """Mean of the bits in full scale: a one counts +1, a zero -1."""
-    if not levels:
-        raise records.RecordError("no bits")
-    ones = sum(1 for level in levels if level > vdd / 2)
-    return (2 * ones - len(levels)) / len(levels)
+SETTINGS = ("input_fs", "trim_code", "vdd", "first", "counted")
 
 
 def record_mean(bits):
@@ -48,21 +41,38 @@ def ideal(input_fs, trim_code):
     return input_fs - trim_code / 120
 
 
+def read_settings(folder):
+    settings = records.read_settings(folder / "loop.txt", SETTINGS)
+    for name in ("first", "counted"):
+        if settings[name] != round(settings[name]) or settings[name] < 0:
+            raise records.RecordError(f"loop.txt: {name} = {settings[name]} is not a count")
+        settings[name] = int(settings[name])
+    if settings["counted"] != COUNTED:
+        raise records.RecordError(f"loop.txt: the mean needs {COUNTED} counted cycles, not {settings['counted']}")
+    return settings
+
+
 def read_loop(folder):
-    """(mean, settings, first counted cycle) of a loop run's bits.txt and loop.txt."""
-    settings = records.read_settings(folder / "loop.txt", ("input_fs", "trim_code", "vdd"))
-    samples = records.read_table(folder / "bits.txt", 2, rows=COUNTED)
-    cycles = [int(row[0]) for row in samples]
-    if cycles != list(range(cycles[0], cycles[0] + COUNTED)):
-        raise records.RecordError("bits.txt: cycles are not consecutive")
-    return mean([row[1] for row in samples], settings["vdd"]), settings, cycles[0]
+    """(settings, nets, per-cycle table from cycle 0) of a loop run's loop.txt and nets.txt."""
+    settings = read_settings(folder)
+    nets = cycles.read_nets(folder / "nets.txt")
+    table = cycles.table(*nets, settings["first"] + settings["counted"], settings["vdd"])
+    return settings, nets, table
+
+
+def counted_cycles(settings):
+    return list(range(settings["first"], settings["first"] + settings["counted"]))
+
+
+def figures(settings, table):
+    value = record_mean(table[counted_cycles(settings), 1].astype(int))
+    return {"mean": value, "mean_error_fs": abs(value - ideal(settings["input_fs"], settings["trim_code"]))}
 
 
 def main(argv):
-    value, settings, _ = read_loop(records.run_folder(argv))
-    target = ideal(settings["input_fs"], settings["trim_code"])
-    print(f"mean = {value:.6g}")
-    print(f"mean_error_fs = {abs(value - target):.6g}")
+    settings, _, table = read_loop(records.run_folder(argv))
+    for name, value in figures(settings, table).items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,59 +1,46 @@
 """Summing-node excursion and end-of-phase error of the first integrator in the loop.
 
-The whole-modulator deck writes `wrdata settle.txt` of v(sum_p), v(sum_n),
-v(x1p) and v(x1n) of int1, each column after its time, at the simulator's own
-time points. The counted cycles are those of bits.txt. In cycle k, ph2 of
-int1 lasts from k T + PH2_START to k T + PH2_END; the top plates of Cs1 and
-Cdac1 join the summing nodes then, so that is where they jump. The
-end-of-phase errors are the differential summing-node voltage (sum_p - sum_n)
-just before ph2 and ph1 fall.
+The whole-modulator deck writes every time point of int1's nets to nets.txt, and the
+counted cycles come from its loop.txt (measure/bitstream.py reads both). In cycle k, ph2 of
+int1 lasts from k T + PH2_START to k T + PH2_END; the top plates of Cs1 and Cdac1 join the
+summing nodes then, so that is where they jump. The end-of-phase errors are the
+differential summing-node voltage (sum_p - sum_n) just before ph2 and ph1 fall.
 """
 
 import bisect
 import statistics
 import sys
 
-from measure import records
+from measure import bitstream, cycles, records
 
-PERIOD = 195.3125e-9
+PERIOD = cycles.PERIOD
 PH2_START = 99.66e-9
 PH2_END = 192.66e-9
-PH2_READ = 192.0e-9
-PH1_READ = 93.0e-9
-
-
-def columns(table):
-    """time, sum_p, sum_n, x1p and x1n from wrdata's (time, value) pairs."""
-    for row in table:
-        if not row[0] == row[2] == row[4] == row[6]:
-            raise records.RecordError("settle.txt: the time columns differ")
-    time = [row[0] for row in table]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise records.RecordError("settle.txt: time does not rise")
-    return time, [[row[k] for row in table] for k in (1, 3, 5, 7)]
+PH2_READ = cycles.PH2_READ
+PH1_READ = cycles.PH1_READ
 
 
 def value_at(time, values, instant):
     """Linear interpolation between the simulator's points."""
     if not time[0] <= instant <= time[-1]:
-        raise records.RecordError(f"settle.txt does not reach {instant:.4g} s")
+        raise records.RecordError(f"nets.txt does not reach {instant:.4g} s")
     high = min(max(bisect.bisect_right(time, instant), 1), len(time) - 1)
     low = high - 1
     share = (instant - time[low]) / (time[high] - time[low])
     return values[low] + share * (values[high] - values[low])
 
 
-def figures(time, sum_p, sum_n, x1p, x1n, cycles):
-    """Excursion and error figures over the given cycles, in V."""
-    if not cycles:
+def figures(time, sum_p, sum_n, x1p, x1n, counted):
+    """Excursion and error figures over the counted cycles, in V."""
+    if not counted:
         raise records.RecordError("no counted cycles")
     difference = [p - n for p, n in zip(sum_p, sum_n)]
-    window_start = cycles[0] * PERIOD
-    window_end = (cycles[-1] + 1) * PERIOD
+    window_start = counted[0] * PERIOD
+    window_end = (counted[-1] + 1) * PERIOD
     value_at(time, difference, window_end)
     value_at(time, difference, window_start)
     peaks = []
-    for cycle in cycles:
+    for cycle in counted:
         start = cycle * PERIOD + PH2_START
         end = cycle * PERIOD + PH2_END
         inside = [abs(value) for value in difference[bisect.bisect_left(time, start):bisect.bisect_right(time, end)]]
@@ -61,8 +48,8 @@ def figures(time, sum_p, sum_n, x1p, x1n, cycles):
             raise records.RecordError(f"cycle {cycle}: no point inside ph2")
         peaks.append(max(inside))
     window = range(bisect.bisect_left(time, window_start), bisect.bisect_right(time, window_end))
-    end_ph2 = [abs(value_at(time, difference, cycle * PERIOD + PH2_READ)) for cycle in cycles]
-    end_ph1 = [abs(value_at(time, difference, cycle * PERIOD + PH1_READ)) for cycle in cycles]
+    end_ph2 = [abs(value_at(time, difference, cycle * PERIOD + PH2_READ)) for cycle in counted]
+    end_ph1 = [abs(value_at(time, difference, cycle * PERIOD + PH1_READ)) for cycle in counted]
     return {
         "sum_excursion_max_v": max(peaks),
         "sum_excursion_median_v": statistics.median(peaks),
@@ -75,13 +62,15 @@ def figures(time, sum_p, sum_n, x1p, x1n, cycles):
     }
 
 
+def loop_figures(settings, nets):
+    """Figures over the counted cycles of a loop run, from bitstream.read_loop's nets."""
+    time, _, x1p, x1n, sum_p, sum_n = nets
+    return figures(time, sum_p, sum_n, x1p, x1n, bitstream.counted_cycles(settings))
+
+
 def main(argv):
-    folder = records.run_folder(argv)
-    cycles = [int(row[0]) for row in records.read_table(folder / "bits.txt", 2)]
-    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
-        raise records.RecordError("bits.txt: cycles are not consecutive")
-    time, (sum_p, sum_n, x1p, x1n) = columns(records.read_table(folder / "settle.txt", 8))
-    for name, value in figures(time, sum_p, sum_n, x1p, x1n, cycles).items():
+    settings, nets, _ = bitstream.read_loop(records.run_folder(argv))
+    for name, value in loop_figures(settings, nets).items():
         print(f"{name} = {value:.6g}")
     return 0
 

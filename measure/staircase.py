@@ -5,7 +5,9 @@ across the swing, and writes, at the end of each ph1 from the last two held
 cycles on, `cycle x1 error common` lines to staircase.txt: the differential
 output, the differential summing-node voltage and the output common mode. The
 gain of a step is the change of x1 over the change of the error; the offset
-drops out. A common mode that still moves between the two held rows means the
+drops out. Every step that overlaps the swing is counted, so a step across an
+end counts with its part beyond the end, and the counted steps must reach
+both ends. A common mode that still moves between the two held rows means the
 walk starts before the common-mode loop has left its start, which reads a
 false gain at the top of the swing, so the record is refused.
 """
@@ -21,22 +23,29 @@ HELD_COMMON = 0.5e-3
 
 
 def least_gain(x1, error, swing=SWING):
-    """(gain, midpoint) of the step with the least gain among those centred within +-swing."""
+    """(gain, midpoint) of the weakest step among those that overlap +-swing.
+
+    The counted steps must reach both ends of the swing.
+    """
     if len(x1) != len(error) or len(x1) < 2:
         raise records.RecordError("staircase needs two or more equal-length columns")
     least = None
+    low, high = math.inf, -math.inf
     for k in range(1, len(x1)):
-        middle = (x1[k] + x1[k - 1]) / 2
-        if abs(middle) > swing:
+        lower, upper = sorted((x1[k - 1], x1[k]))
+        if upper <= -swing or lower >= swing:
             continue
+        low, high = min(low, lower), max(high, upper)
         step_error = error[k] - error[k - 1]
         if step_error == 0:
             raise records.RecordError(f"step {k}: the error did not move")
         gain = abs((x1[k] - x1[k - 1]) / step_error)
         if least is None or gain < least[0]:
-            least = (gain, middle)
+            least = (gain, (x1[k] + x1[k - 1]) / 2)
     if least is None:
         raise records.RecordError("no step lies within the swing")
+    if high < swing or low > -swing:
+        raise records.RecordError(f"the counted steps span {low:.3f} to {high:.3f} V, short of +-{swing} V")
     return least
 
 
@@ -58,8 +67,6 @@ def main(argv):
     x1 = [row[1] for row in table]
     error = [row[2] for row in table]
     common = [row[3] for row in table]
-    if max(x1) < SWING or min(x1) > -SWING:
-        raise records.RecordError(f"the staircase spans {min(x1):.3f} to {max(x1):.3f} V, short of +-{SWING} V")
     _, common_drift = start_drift(x1, common)
     gain, middle = least_gain(x1, error)
     print(f"held_common_drift_mv = {1000 * common_drift:.4f}")

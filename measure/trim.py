@@ -1,7 +1,7 @@
 """Charge of each trim bit alone, from the first integrator's output.
 
 The deck alternates y every cycle with a zero input and holds each code for
-four cycles, after twelve settling cycles, in the order of CODES. It writes x1 at
+four cycles, after four settling cycles, in the order of CODES. It writes x1 at
 the end of every ph1 as `cycle x1` lines to trim.txt. Over a pair of cycles
 the sum of the two steps over their difference is t - u, so each code's trim
 t in units of 1/120 full scale follows against code 0, whatever a1 and the
@@ -13,7 +13,7 @@ import sys
 from measure import records
 
 CODES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
-SETTLE = 12
+SETTLE = 4
 HOLD = 4
 
 

@@ -14,6 +14,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,10 @@ STEP_COUNT = 5
 INT2_STEPS = (20e-9, 220e-9, 420e-9)
 INT2_SPAN = 199e-9
 
+# the part of a step's closing that gives its small-signal time constant
+TAIL_HIGH = 10e-3
+TAIL_LOW = 0.3e-3
+
 # an open-loop gain of 40 dB is taken as the end of an integrator's swing
 SWING_GAIN = 100.0
 
@@ -57,6 +62,19 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def drawn_cells(config=ROOT / "signoff/vestrim.toml"):
+    """Cells that the configuration simulates from their layout.
+
+    A command bench's netlist holds only the cells of its own list, and a drawn cell left
+    out would be read from spice/ as a schematic with no error, so the runner refuses it.
+    """
+    try:
+        settings = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"cannot read {config}: {error}") from error
+    return {cell["name"] for cell in settings.get("cell", []) if "layout" in cell}
+
+
 class Runner:
     """Writes and runs decks with the corner's header and netlist."""
 
@@ -66,6 +84,9 @@ class Runner:
         self.work = work
         self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
         self.cpu = {}
+        missing = sorted(drawn_cells() - self.cells)
+        if missing:
+            raise Failure(f"the netlist lacks the drawn {', '.join(missing)}; list every drawn cell in the bench's cell")
 
     def expand(self, path):
         lines = []
@@ -291,27 +312,65 @@ def closing(reach, moment, knee, tau):
     return knee * np.arcsinh(np.sinh(np.minimum(reach / knee, 700.0)) * np.exp(-moment / tau))
 
 
-def fit_settling(records_):
-    """(tau, slew) that fit every step's closing, weighted so that the last millivolts count."""
-    slews = np.geomspace(2e6, 200e6, 160)[:, None]
-    best = None
-    for tau in np.geomspace(1e-9, 30e-9, 160):
-        error = np.zeros(slews.shape[0])
-        for record in records_:
-            fitted = closing(record["remaining"][0], record["moment"][None, :], slews * tau, tau)
-            weight = np.abs(record["remaining"]) + 1e-3
-            error += np.sum(((fitted - record["remaining"]) / weight) ** 2, axis=1)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], tau, float(slews[index, 0]))
-    return best[1], best[2]
+def in_tail(record):
+    """The points of a step's closing between TAIL_HIGH and TAIL_LOW of remaining error.
+
+    Below TAIL_LOW the reference, x1 at the end of the next ph1, differs from the settled ph2
+    value by a few tens of microvolts, so the tail is read above it.
+    """
+    return (record["remaining"] < TAIL_HIGH) & (record["remaining"] > TAIL_LOW)
+
+
+def reaches_tail(record):
+    return int(in_tail(record).sum()) >= 5
+
+
+def tail_tau(record):
+    """Time constant of a step's last decades, from its remaining error in its tail."""
+    if not reaches_tail(record):
+        raise Failure(f"the step of {record['step']:+.3f} V has no tail between {TAIL_LOW * 1e3:g} and "
+                      f"{TAIL_HIGH * 1e3:g} mV")
+    inside = in_tail(record)
+    slope = np.polyfit(record["moment"][inside], np.log(record["remaining"][inside]), 1)[0]
+    if slope >= 0:
+        raise Failure(f"the step of {record['step']:+.3f} V does not close in its tail")
+    return -1 / slope
+
+
+def tails(records_, name, direction):
+    """tail_tau of every step that reaches its tail within ph2.
+
+    A step still slewing at the end of ph2 (a weak ota1, as under the fault ota1_bias_half,
+    ended the +0.38 V step at ss 67 mV short) has no small-signal tail to read; it is left
+    to the slew fit, which still takes it, so the model ends it as far short. Only when no
+    step of the direction reaches its tail is there no tau; a step whose tail does not close
+    is still refused.
+    """
+    reaching = [record for record in records_ if reaches_tail(record)]
+    if not reaching:
+        raise Failure(f"{name}: no {direction} step reaches its tail between {TAIL_LOW * 1e3:g} and "
+                      f"{TAIL_HIGH * 1e3:g} mV")
+    return [tail_tau(record) for record in reaching]
+
+
+def fit_slew(records_, tau):
+    """The slew rate that, with tau, fits every step's closing, large errors weighted relatively."""
+    slews = np.geomspace(2e6, 200e6, 400)[:, None]
+    error = np.zeros(slews.shape[0])
+    for record in records_:
+        fitted = closing(record["remaining"][0], record["moment"][None, :], slews * tau, tau)
+        weight = np.abs(record["remaining"]) + 1e-3
+        error += np.sum(((fitted - record["remaining"]) / weight) ** 2, axis=1)
+    return float(slews[int(np.argmin(error)), 0])
 
 
 def settling_terms(records_, name):
     """Kick, the window after the kick's peak, and tau and slew of rising and of falling steps.
 
     ota1's outputs slew faster one way than the other, so a rising differential step and a
-    falling one are fitted apart.
+    falling one are fitted apart. tau is the median of the steps' own tails, because a fit of
+    tau and slew together over the whole closing let the slewing part set tau, and the model
+    then ended ph2 up to nine times closer than the steps at ss.
     """
     terms = {f"{name}_kick": float(np.median([record["kick"] for record in records_])),
              f"{name}_settle_ns": PH2_NS - 1e9 * float(np.median([record["peak_s"] for record in records_]))}
@@ -319,7 +378,8 @@ def settling_terms(records_, name):
         chosen = [record for record in records_ if record["step"] * sign > 0]
         if not chosen:
             raise Failure(f"{name}: no {direction} step")
-        tau, slew = fit_settling(chosen)
+        tau = float(np.median(tails(chosen, name, direction)))
+        slew = fit_slew(chosen, tau)
         terms.update({f"{name}_{direction}_tau_ns": 1e9 * tau, f"{name}_{direction}_slew_v_per_us": slew / 1e6})
     for key, value in terms.items():
         if not math.isfinite(value) or value < 0:

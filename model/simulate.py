@@ -14,22 +14,25 @@ class ModelError(Exception):
     pass
 
 
-def compile_model(work):
-    """Build tone_tb with the model into work; the path of the vvp file."""
+def compile_model(work, top="tone_tb"):
+    """Build the testbench model/TOP.sv with the model into work; the path of the vvp file."""
     work.mkdir(parents=True, exist_ok=True)
-    target = work / "tone.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tone_tb",
-                             str(ROOT / "model/tone_tb.sv"), str(ROOT / "model/vestrim_model.sv")],
+    target = work / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", top,
+                             str(ROOT / f"model/{top}.sv"), str(ROOT / "model/vestrim_model.sv")],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
     return target
 
 
-def run(vvp, params, bits, cycles, amplitude=0.0, tone=0, dc=0.0, code=0, skip=0, trace=None):
-    """Bits (+1 and -1) of one model run; bits is the file that tone_tb writes."""
+def run(vvp, params, bits, cycles, amplitude=0.0, tone=0, dc=0.0, code=0, skip=0, trace=None, x2_start=None):
+    """Bits (+1 and -1) of one model run; bits is the file that tone_tb writes. x2_start (FS)
+    replaces the zero state that the reset leaves in int2."""
     command = ["vvp", "-n", str(vvp), f"+params={params}", f"+cycles={cycles}", f"+bits={bits}",
                f"+amplitude={amplitude!r}", f"+tone={tone}", f"+dc={dc!r}", f"+code={code}", f"+skip={skip}"]
+    if x2_start is not None:
+        command.append(f"+x2_start={float(x2_start)!r}")
     if trace:
         command.append(f"+trace={trace}")
     result = subprocess.run(command, capture_output=True, text=True)

@@ -12,9 +12,10 @@ module tone_tb;
   vestrim_model model (.clk, .reset_n, .u, .trim, .y);
 
   // dc + amplitude sin(2 pi tone n / cycles), bits of cycles skip to skip + cycles - 1, and
-  // with +trace x1 and int1's settling residual in volts
+  // with +trace x1 and int1's settling residual in volts; +x1_start and +x2_start (full
+  // scale) replace the zero states that the reset leaves
   initial begin : run
-    real dc, amplitude;
+    real dc, amplitude, x1_start, x2_start;
     integer cycles, tone, skip, code, fd, trace_fd, n;
     string bits, trace;
 
@@ -23,6 +24,8 @@ module tone_tb;
     if (!$value$plusargs("tone=%d", tone)) tone = 0;
     if (!$value$plusargs("skip=%d", skip)) skip = 0;
     if (!$value$plusargs("code=%d", code)) code = 0;
+    if (!$value$plusargs("x1_start=%f", x1_start)) x1_start = 0.0;
+    if (!$value$plusargs("x2_start=%f", x2_start)) x2_start = 0.0;
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "tone_tb: no +cycles=N");
     if (!$value$plusargs("bits=%s", bits)) $fatal(1, "tone_tb: no +bits=FILE");
     trim = code < 0 ? {1'b1, 5'(-code)} : {1'b0, 5'(code)};
@@ -33,6 +36,8 @@ module tone_tb;
 
     #1 reset_n = 1'b0;
     #(PERIOD / 4) reset_n = 1'b1;
+    model.x1 = x1_start;
+    model.x2 = x2_start;
     for (n = 0; n < skip + cycles; n++) begin
       u = dc + amplitude * $sin(2.0 * PI * tone * (n - skip) / cycles);
       #(PERIOD / 4) clk = 1'b1;

@@ -28,7 +28,7 @@ module vestrim_model (input logic clk, input logic reset_n, input real u, input 
   localparam int NOISE_SCALE = 1000000;
 
   real x1, x2;
-  real int1_residual_v;
+  real int1_residual_v, int1_end_ph2_v;
   integer noise_state;
 
   // parameter file
@@ -188,6 +188,7 @@ module vestrim_model (input logic clk, input logic reset_n, input real u, input 
       x1 = 0.0;
       x2 = 0.0;
       int1_residual_v = 0.0;
+      int1_end_ph2_v = 0.0;
       y <= 1'b0;
     end else begin
       fs = full_scale_v;
@@ -210,6 +211,7 @@ module vestrim_model (input logic clk, input logic reset_n, input real u, input 
       leaky1 = target1_v - int1_top_ratio * error_target - (error_target - error1(x1_v));  // int1_gain staircase
       int1_residual_v = settle(x1_v, leaky1, int1_kick, int1_rise_tau_ns, int1_rise_slew_v_per_us,
                                int1_fall_tau_ns, int1_fall_slew_v_per_us, int1_settle_ns);  // char_int1_step fit
+      int1_end_ph2_v = leaky1 - int1_residual_v;
 
       // the top plates drop their share of the residual at the ph1 reset; the rest of it
       // flows back onto Ci1 as the ota settles again in ph1

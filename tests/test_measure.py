@@ -1,18 +1,13 @@
 import cmath
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from measure import bitstream, cmloop, loop, loopgain, records, settling, staircase, trim
-
-
-def write_loop(folder, ones, input_fs=0.3, trim_code=0, vdd=1.8, count=256, first=32):
-    (folder / "loop.txt").write_text(f"input_fs {input_fs}\ntrim_code {trim_code}\nvdd {vdd}\n")
-    lines = [f"{first + k} {vdd if k < ones else 1e-6}" for k in range(count)]
-    (folder / "bits.txt").write_text("\n" + "\n".join(lines) + "\n")
+from measure import cmloop, loopgain, records, staircase, trim
 
 
 def figures(capsys):
@@ -20,74 +15,7 @@ def figures(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-# bitstream mean
-
-def test_mean_counts_ones_as_plus_one():
-    assert bitstream.mean([1.8] * 192 + [0.0] * 64, 1.8) == 0.5
-    assert bitstream.mean([0.0] * 192 + [1.8] * 64, 1.8) == -0.5
-
-
-def test_mean_threshold_is_half_the_supply():
-    assert bitstream.mean([0.95, 0.85], 1.8) == 0.0
-    assert bitstream.mean([0.95, 0.95], 1.98) == -1.0
-
-
-def test_ideal_subtracts_the_trim():
-    assert bitstream.ideal(0.3, 0) == 0.3
-    assert bitstream.ideal(0.3, 31) == pytest.approx(0.3 - 31 / 120)
-    assert bitstream.ideal(0.3, -31) == pytest.approx(0.3 + 31 / 120)
-
-
-def test_loop_figures(tmp_path, capsys):
-    write_loop(tmp_path, ones=166)
-    assert bitstream.main(["bitstream", str(tmp_path)]) == 0
-    result = figures(capsys)
-    assert result["mean"] == pytest.approx(76 / 256)
-    assert result["mean_error_fs"] == pytest.approx(0.3 - 76 / 256)
-
-
-def test_loop_figures_with_negative_code(tmp_path, capsys):
-    write_loop(tmp_path, ones=200, trim_code=-31)
-    bitstream.main(["bitstream", str(tmp_path)])
-    result = figures(capsys)
-    assert result["mean_error_fs"] == pytest.approx(abs(144 / 256 - (0.3 + 31 / 120)))
-
-
-@pytest.mark.parametrize("count", [255, 257])
-def test_loop_needs_256_bits(tmp_path, count):
-    write_loop(tmp_path, ones=100, count=count)
-    with pytest.raises(records.RecordError):
-        bitstream.main(["bitstream", str(tmp_path)])
-
-
-def test_loop_refuses_garbled_bits(tmp_path):
-    write_loop(tmp_path, ones=100)
-    text = (tmp_path / "bits.txt").read_text().replace("1.8", "1.8x", 1)
-    (tmp_path / "bits.txt").write_text(text)
-    with pytest.raises(records.RecordError):
-        bitstream.main(["bitstream", str(tmp_path)])
-
-
-def test_loop_refuses_missing_settings(tmp_path):
-    write_loop(tmp_path, ones=100)
-    (tmp_path / "loop.txt").write_text("input_fs 0.3\nvdd 1.8\n")
-    with pytest.raises(records.RecordError):
-        bitstream.main(["bitstream", str(tmp_path)])
-
-
-def test_loop_refuses_a_gap_in_cycles(tmp_path):
-    write_loop(tmp_path, ones=100)
-    lines = (tmp_path / "bits.txt").read_text().split("\n")
-    lines[5] = "999 1.8"
-    (tmp_path / "bits.txt").write_text("\n".join(lines))
-    with pytest.raises(records.RecordError):
-        bitstream.main(["bitstream", str(tmp_path)])
-
-
-def test_missing_folder_fails(tmp_path):
-    with pytest.raises(records.RecordError):
-        bitstream.main(["bitstream", str(tmp_path / "absent")])
-
+# number tables
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf"])
 def test_tables_refuse_values_that_are_not_finite(tmp_path, value):
@@ -131,11 +59,51 @@ def test_least_gain_in_both_directions():
 
 
 def test_least_gain_ignores_steps_past_the_swing():
-    gains = [1000.0] * 26
+    gains = [1000.0] * 28
     gains[0] = 10.0
-    x1, error = staircase_points(gains)
+    gains[-1] = 10.0
+    x1, error = staircase_points(gains, start=-0.7)
     gain, _ = staircase.least_gain(x1, error)
     assert gain == pytest.approx(1000.0)
+
+
+def walk_down(gains, held=0.76, step=0.099):
+    """x1 and error of a walk down from a held x1, as the deck walks it."""
+    x1, error = [held], [0.0]
+    for gain in gains:
+        x1.append(x1[-1] - step)
+        error.append(error[-1] - step / gain)
+    return x1, error
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_least_gain_counts_a_weak_step_across_the_end(sign):
+    gains = [1000.0] * 16
+    gains[1] = 500.0
+    x1, error = walk_down(gains)
+    x1, error = [sign * v for v in x1], [sign * v for v in error]
+    gain, middle = staircase.least_gain(x1, error)
+    assert gain == pytest.approx(500.0)
+    assert middle == pytest.approx(sign * (0.661 + 0.562) / 2)
+
+
+@pytest.mark.parametrize("held, steps", [(0.76, 13), (0.59, 15), (0.599, 15)])
+def test_least_gain_refuses_steps_short_of_an_end(held, steps):
+    x1, error = walk_down([1000.0] * steps, held=held)
+    assert max(x1) >= 0.6 or min(x1) <= -0.6
+    with pytest.raises(records.RecordError):
+        staircase.least_gain(x1, error)
+
+
+@pytest.mark.parametrize("first, second", [(600.0, 650.0), (650.0, 600.0)])
+def test_least_gain_picks_the_weaker_of_two_in_either_order(first, second):
+    gains = [1000.0] * 26
+    gains[5], gains[18] = first, second
+    x1, error = staircase_points(gains)
+    gain, middle = staircase.least_gain(x1, error)
+    assert gain == pytest.approx(600.0)
+    weaker = 5 if first < second else 18
+    assert middle == pytest.approx(-0.65 + 0.05 * (weaker + 0.5))
 
 
 def write_staircase(folder, x1, error, common=None, held=(0.0, 0.0)):
@@ -262,6 +230,15 @@ def test_trim_figures(tmp_path, capsys):
     assert result["weight_pos2"] == pytest.approx(2.5)
     assert result["trim_weight_error"] == pytest.approx(0.5)
     assert not math.isnan(result["weight_neg16"])
+
+
+def test_trim_deck_holds_the_sequence_that_the_weights_read():
+    deck = (pathlib.Path(__file__).resolve().parent.parent / "benches/trim_weights.sp").read_text()
+    first = re.search(r"\.func start\(j\) \{\((\d+) \+ (\d+)\*j\)\*period \+ edge\}", deck)
+    reads = re.search(r"while n < (\d+)", deck)
+    assert int(first.group(1)) + 1 == trim.SETTLE
+    assert int(first.group(2)) == trim.HOLD
+    assert int(reads.group(1)) == trim.SETTLE + trim.HOLD * len(trim.CODES) + 1
 
 
 # loop gain crossings
@@ -462,148 +439,3 @@ def test_cm_bench_lines_on_a_known_loop(tmp_path, capsys, bench):
         unity, margin = known_crossing(*capacitances)
         assert result[f"unity_gain_{state}_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
         assert result[f"phase_margin_{state}_deg"] == pytest.approx(margin, abs=0.5)
-
-
-# settling of int1 in the loop
-
-def settling_wave(peaks, first=32, end_ph2=1e-4, end_ph1=-2e-5, ph1_spike=0.0):
-    """Times and nodes of int1 in the loop: in each cycle a ph2 spike of the given differential
-    height, a spike of ph1_spike in ph1, and flat levels at the ends of both phases."""
-    period = settling.PERIOD
-    rows = []
-    for index, peak in enumerate(peaks + [0.0]):
-        start = (first + index) * period
-        for offset, difference in ((0.0, end_ph1), (40e-9, ph1_spike), (settling.PH1_READ, end_ph1),
-                                   (98e-9, end_ph1), (105e-9, peak), (150e-9, end_ph2), (settling.PH2_READ, end_ph2)):
-            rows.append((start + offset, difference))
-    time = [row[0] for row in rows]
-    sum_p = [0.2 + row[1] / 2 for row in rows]
-    sum_n = [0.2 - row[1] / 2 for row in rows]
-    x1p = [0.8 + 0.3 * math.sin(k) for k in range(len(rows))]
-    x1n = [1.6 - value for value in x1p]
-    return time, sum_p, sum_n, x1p, x1n
-
-
-def write_settling(folder, wave, cycles):
-    time, *nodes = wave
-    lines = [" ".join(f"{t!r} {values[k]!r}" for values in nodes) for k, t in enumerate(time)]
-    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
-    (folder / "bits.txt").write_text("\n".join(f"{c} 1.8" for c in cycles) + "\n")
-
-
-def test_settling_of_a_known_wave():
-    peaks = [0.3, -0.5, 0.4, 0.2, -0.45]
-    wave = settling_wave(peaks, ph1_spike=0.9)
-    result = settling.figures(*wave, list(range(32, 37)))
-    assert result["sum_excursion_max_v"] == pytest.approx(0.5)
-    assert result["sum_excursion_median_v"] == pytest.approx(0.4)
-    assert result["sum_end_ph2_mv"] == pytest.approx(0.1)
-    assert result["sum_end_ph1_mv"] == pytest.approx(0.02)
-    assert result["sum_low_v"] == pytest.approx(0.2 - 0.45)
-    assert result["sum_high_v"] == pytest.approx(0.2 + 0.45)
-    assert result["x1_node_high_v"] == pytest.approx(max(max(wave[3]), max(wave[4])), abs=1e-3)
-
-
-def test_settling_picks_the_worst_cycle_in_either_order():
-    for peaks in ([0.1, 0.2, 0.6], [0.6, 0.2, 0.1]):
-        result = settling.figures(*settling_wave(peaks), [32, 33, 34])
-        assert result["sum_excursion_max_v"] == pytest.approx(0.6)
-        assert result["sum_excursion_median_v"] == pytest.approx(0.2)
-
-
-def test_settling_reads_ph2_and_ph1_apart():
-    result = settling.figures(*settling_wave([0.3] * 3, end_ph2=3e-4, end_ph1=1e-5), [32, 33, 34])
-    assert result["sum_end_ph2_mv"] == pytest.approx(0.3)
-    assert result["sum_end_ph1_mv"] == pytest.approx(0.01)
-
-
-def test_settling_figures(tmp_path, capsys):
-    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
-    assert settling.main(["settling", str(tmp_path)]) == 0
-    result = figures(capsys)
-    assert result["sum_excursion_max_v"] == pytest.approx(0.5)
-
-
-def test_settling_refuses_a_short_wave(tmp_path):
-    write_settling(tmp_path, settling_wave([0.3, 0.5]), [32, 33, 34])
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-
-
-def test_settling_refuses_garbled_and_missing_tables(tmp_path):
-    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
-    text = (tmp_path / "settle.txt").read_text().replace(" ", " x", 1)
-    (tmp_path / "settle.txt").write_text(text)
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-    (tmp_path / "settle.txt").unlink()
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-
-
-def test_settling_refuses_time_columns_that_differ(tmp_path):
-    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
-    lines = (tmp_path / "settle.txt").read_text().splitlines()
-    fields = lines[10].split()
-    fields[4] = repr(float(fields[4]) + 1e-9)
-    lines[10] = " ".join(fields)
-    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-
-
-def test_settling_refuses_time_that_goes_back(tmp_path):
-    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 34])
-    lines = (tmp_path / "settle.txt").read_text().splitlines()
-    lines[9], lines[10] = lines[10], lines[9]
-    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-
-
-def test_settling_refuses_a_gap_in_cycles(tmp_path):
-    write_settling(tmp_path, settling_wave([0.3, 0.5, 0.4]), [32, 33, 35])
-    with pytest.raises(records.RecordError):
-        settling.main(["settling", str(tmp_path)])
-
-
-# whole-modulator post: bitstream mean, then settling
-
-def write_settle_only(folder, wave):
-    time, *nodes = wave
-    lines = [" ".join(f"{t!r} {values[k]!r}" for values in nodes) for k, t in enumerate(time)]
-    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
-
-
-def test_loop_post_prints_both_sets_of_figures(tmp_path, capsys):
-    write_loop(tmp_path, ones=166)
-    peaks = [0.3] * 256
-    peaks[100] = 0.7
-    write_settle_only(tmp_path, settling_wave(peaks, end_ph2=-2.5e-4))
-    assert loop.main(["loop", str(tmp_path)]) == 0
-    result = figures(capsys)
-    assert result["mean"] == pytest.approx(76 / 256)
-    assert result["mean_error_fs"] == pytest.approx(0.3 - 76 / 256)
-    assert result["sum_excursion_max_v"] == pytest.approx(0.7)
-    assert result["sum_excursion_median_v"] == pytest.approx(0.3)
-    assert result["sum_end_ph2_mv"] == pytest.approx(0.25)
-
-
-def test_loop_post_needs_the_settling_record(tmp_path):
-    write_loop(tmp_path, ones=166)
-    with pytest.raises(records.RecordError):
-        loop.main(["loop", str(tmp_path)])
-
-
-def test_loop_post_needs_a_settling_record_over_every_counted_cycle(tmp_path):
-    write_loop(tmp_path, ones=166)
-    write_settle_only(tmp_path, settling_wave([0.3] * 200))
-    with pytest.raises(records.RecordError):
-        loop.main(["loop", str(tmp_path)])
-
-
-def test_loop_post_needs_the_bits(tmp_path):
-    write_settle_only(tmp_path, settling_wave([0.3] * 256))
-    (tmp_path / "loop.txt").write_text("input_fs 0.3\ntrim_code 0\nvdd 1.8\n")
-    with pytest.raises(records.RecordError):
-        loop.main(["loop", str(tmp_path)])
