@@ -388,8 +388,11 @@ frequency and 0.5 degree in phase.
 With either injection reversed in a copy of the deck, the post refuses the
 record because the loop gain starts at 180 degrees.
 
-Both loops keep more than 85 degrees in both states at every corner. The
-ph1 state crosses at about three times the frequency of the ph2 state. Made
+The table below is from the runs of commit 84d8429, before ota1's resize
+(commit a6d86ae) and the mends of the slow corner; the current margins are
+those of the last CI run (section on CI time for a two-core machine, and
+``spec/values.csv`` of that run). Both loops keep more than 85 degrees in both
+states at every corner. The ph1 state crosses at about three times the frequency of the ph2 state. Made
 by ``signoff sim signoff/vestrim.toml cm1_ac cm2_ac --corner
 tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 1 --samples 0`` (schematic, 12.6 s
 of CPU time for the six runs). The output common mode at the operating point
@@ -565,8 +568,12 @@ lowest and highest single summing node, the range of the two output nodes,
 and the largest differential summing-node voltage just before ph2 falls
 (192.0 ns into the cycle) and just before ph1 falls (93.0 ns). The end-of-phase
 figures still carry the static error x1/A of the OTA's finite gain, about 0.2
-mV at x1 = 0.5 V. The model's slew-limited settling term takes them from these
-runs.
+mV at x1 = 0.5 V. The model's slew-limited settling term took them from these
+runs. The table is from the runs of commit 84d8429 (schematic rows) and of
+the drawn int1 as it stood then (extracted rows), before ota1's resize in
+commit a6d86ae; the figures of the resized ota1 are in the section on the
+model's settling term, and those of the current circuit in ``loop_dc``'s
+printed figures of the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1172,8 +1179,9 @@ Layout fault
 
 The planted fault ``dac16_under_top_spines`` runs both 16-unit feeds under
 their own side's top-plate spine. It passes DRC and LVS and adds 3.1 fF
-between dac_p16 and top_p and 6.9 fF between dac_n16 and top_n. ``trim_weights``
-on the extracted int1 then gives 0.515 units of error at tt and 0.308 at ss,
+between dac_p16 and top_p and 6.9 fF between dac_n16 and top_n. In the runs of
+commit 4e3e01f, before ota1's resize, ``trim_weights``
+on the extracted int1 then gave 0.515 units of error at tt and 0.308 at ss,
 against 0.3. A first form of the fault ran only dac_p16 under top_p. The
 trim weight is differential, so the added charge counts half, and the error
 came to 0.21 to 0.34 units in the runs made, under the limit at some
@@ -1189,9 +1197,11 @@ Spine order against the switch columns
    dac_n1, dac_p1 and onwards, the order of the switch columns.
 
 Trim weight of the 16-unit group at ss
-   On the extracted int1 ``trim_weights`` at ss gives 15.883 units for the
-   16-unit group, an error of 0.117 units against 0.3, while tt gives 0.035
-   and ff 0.070. The cause was not analysed. The schematic gives 0.009 at ss.
+   In the runs of commit 4e3e01f, before ota1's resize, ``trim_weights`` on
+   the extracted int1 at ss gave 15.883 units for the 16-unit group, an
+   error of 0.117 units against 0.3, while tt gave 0.035 and ff 0.070. The
+   cause was not analysed then; the section on the slow corner on
+   transistors gives the one found later for the small groups. The schematic gives 0.009 at ss.
 
 Devices as drawn
 ----------------
@@ -2146,11 +2156,14 @@ line lies above the root sum of its parts (46.5, 44.7 and 48.8 uV at tt, ss
 and ff), most at ss, where the peak lies at -6.5 dBFS; the cause was not
 analysed.
 
-model_match
-~~~~~~~~~~~
+model_match before loop_dc took it in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/vestrim.toml model_match --corner CORNER -j 1 --samples
-0`` runs ``benches/loop_dc.sp`` through the header and netlist, then the model
+The locked ``model_match`` row now reads ``loop_dc.model_diff_fs``: ``loop_dc``
+runs the model and then the transistor loop from the same input and start
+(section on CI time for a two-core machine). This subsection keeps the figures
+of the separate bench, as it was in the CI run of commit a6d86ae. ``signoff
+sim signoff/vestrim.toml model_match --corner CORNER -j 1 --samples 0`` ran ``benches/loop_dc.sp`` through the header and netlist, then the model
 at +0.3 FS and code 0 from zero states, counting the same cycles 32 to 287.
 The model's noise is off, because the transient is noiseless. Figures from
 the CI run of commit a6d86ae, with ota1 resized.
@@ -2456,6 +2469,745 @@ A step bound of 8 ns in place of 4 ns was tried on ``loop_dc`` at tt on the
 extracted int1 (a scratch copy of the deck, ``signoff sim … --corner
 tt_027C_1v80 -j 1 --samples 0``). It had used 13 CPU minutes, more than the
 whole run at 4 ns, when it was stopped, so the 4 ns bound stays.
+
+The slow corner on transistors
+------------------------------
+
+The review of the signed-off circuit ran a sine through the transistor loop on
+the extracted int1 and found, at ss, a second harmonic about 10 dB above the
+model's and a static offset of about 5e-4 FS that the model lacked (design
+review, findings 30 and 31). This section gives what was run, the cause, the
+mend, the model's corrections and the figure that CI now holds.
+
+Sine records
+~~~~~~~~~~~~
+
+``make sine`` runs ``benches/sine.sp`` (``benches/sine.toml``, outside CI):
+the whole modulator on transistors with int1 extracted, 32 settling cycles
+and 4,096 counted cycles of a coherent tone in bin 5 (6.25 kHz, in the lower
+third of the band), one thread a run, saving only y, x1p, x1n, sum_p and
+sum_n. ``make sine-records`` runs ss and tt at -4.5 dBFS (the amplitude of the
+model bench's peak at ss and tt) and ss at -10.5 dBFS, three runs at once;
+``make sine-model`` then characterises each corner and runs the model beside
+each record with every noise source at zero, from the same start, with the
+same input, over the same counted cycles, and reads both records alike
+(``model/sine_match.py``). A record of 4,096 cycles has only 16 bins in
+20 kHz, too few for the sign-off window's main lobe, so ``measure/sine.py``
+reads it under a periodic Hann window: the tone fills its own bin and one
+each side, bins 0 and 1 hold DC and are left out of SNDR, and each harmonic
+is the whole power of its three bins, the noise in them included. The floor
+in the tables is three times the mean noise bin (the in-band bins clear of
+DC, the tone and harmonics 2 to 5), the noise that SNDR counts under the
+tone's three bins: a band mean, not the noise at a harmonic's place (the
+floor at each harmonic's place, below). An earlier form of this paragraph
+said that each harmonic was read less the mean noise bin, which
+``measure/sine.py`` has never done.
+
+Records of the circuit before the mend (commit faf0343, int1 extracted as
+drawn then; ``make sine-records`` and ``signoff sim benches/sine.toml
+sine_model --corner ss_n40C_1v62 -D records=DIR``), at ss_n40C_1v62,
+-4.5 dBFS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, int1 extracted
+     - Model, noise sources at zero
+   * - SNDR, DC bins left out (dB)
+     - 77.5
+     - 80.6
+   * - HD2 (dBc)
+     - -80.4
+     - -96.0
+   * - HD3 (dBc)
+     - -81.7
+     - -80.9
+   * - floor, three mean noise bins (dBc)
+     - -91.4
+     - -100.7
+   * - DC (FS)
+     - 5.03e-4
+     - 7e-7
+
+The review's reading of its own records gave -78.3 dBc for the second
+harmonic and 605 uV of offset; this reading gives -80.4 dBc and 604 uV
+(5.03e-4 of 1.2 V). The record folders of those runs were on a machine that
+was later replaced, and only the printed figures above remain.
+
+Cause: the common-mode switches of the small DAC groups
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The per-cycle table of the ss record (``cycles.txt``) showed x1 stepping
+after each cycle by an amount that followed the previous cycle's bit, an
+inter-symbol term that a static error or a slow settling of ota1 does not
+make. Probing the extracted int1 at ss in a scratch copy of ``loop_dc`` with
+the bottom plates saved found it: the 1-, 2- and 4-unit groups of Cs1/Cdac1
+precharge their bottom plates to vcm through switches of 0.42 um (NMOS) and
+0.6 um (PMOS), sized on the schematic for their own plates. In the drawing
+each group's bottom plate also carries about 45 fF of wiring, and at ss,
+-40 C, 1.62 V those switches left the plates at 0.90 to 0.96 V after a vrefp
+cycle and 0.685 to 0.69 V after a vrefn cycle, against vcm at 0.7 V. The
+charge that the next ph2 moved therefore followed the previous bit: -0.914 mV
+of x1 times y[n-1], with a mean of 5e-4 FS. The schematic, tt and ff settle
+the plates, which is why the block benches and the corners of the sign-off
+had not seen it.
+
+Mend (commit a347047): the vcm switches of the 1-, 2- and 4-unit groups are
+1.2 um wide on both devices (``spice/int1.spice``, ``layout/active.py``), the
+width of the larger groups' per-unit switch. With the mend the plates reach
+vcm within a millivolt at ss, and the per-cycle comparison of the model and
+the transistor loop at ss (below) gave an rms of 0.061 mV with a mean of
+-0.014 mV (7e-5 FS), in a scratch run of 256 cycles.
+
+The same commit balances cmfb1's refresh-plate tracks and cmc in the drawn
+int1 (``layout/``): the nominal extraction's output common mode had followed
+x1 by 10.7 mV/V and now follows it by 0.7 mV/V (``int1_gain`` at tt,
+``common_read`` over the staircase). At ss, -40 C, 1.62 V cmfb1's
+transmission gates still do not settle near 0.9 V; that point stays in
+``signoff/pending`` as ``int1_output_common_mode``.
+
+Records of the mended circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sine-records SINE_OUT=DIR`` on the mended circuit (commit a43766c, int1
+extracted, 853 capacitors in each run's ``cells.spice``), then ``signoff sim
+benches/sine.toml sine_model --corner CORNER --samples 0 -j 1 -D records=DIR``
+for each corner on commit 868e3b8, whose characteriser is that of the CI run
+of 3b63fe9. The three records ran at once, for 2 h 21 min (tt) and 2 h 40 min
+(ss) of one core each, with the CI run sharing the machine for 42 minutes of
+that time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -4.5 dBFS, transistors / model
+     - tt -4.5 dBFS, transistors / model
+     - ss -10.5 dBFS, transistors / model
+   * - SNDR, DC bins left out (dB)
+     - 83.8 / 83.9
+     - 82.4 / 82.9
+     - 78.8 / 82.3
+   * - HD2 (dBc)
+     - -88.9 / -93.3
+     - -89.1 / -101.7
+     - -92.6 / -92.3
+   * - HD3 (dBc)
+     - -86.3 / -85.1
+     - -84.0 / -85.7
+     - -80.1 / -88.1
+   * - floor, three mean noise bins (dBc)
+     - -97.4 / -97.4
+     - -97.7 / -91.0
+     - -90.5 / -89.0
+   * - DC (FS)
+     - 1.8e-5 / 1.5e-6
+     - 3.7e-5 / -3.8e-6
+     - 2.7e-5 / 1.0e-6
+   * - per-cycle difference, seeded rms / max (mV)
+     - 0.052 / 0.111
+     - 0.028 / 0.067
+     - 0.041 / 0.089
+
+With the mend the second harmonic at ss, -4.5 dBFS fell from -80.4 to
+-88.9 dBc and the DC from 5.0e-4 to 1.8e-5 FS, and the transistor SNDR rose
+from 77.5 to 83.8 dB. At -4.5 dBFS, the amplitude where the model bench
+peaks, SNDR and HD3 agree within 0.5 and 1.7 dB at ss; at ss, -10.5 dBFS the
+transistor's HD3 read -80.1 dBc, 10.4 dB above the floor row and 8 dB above
+the model's record, and its SNDR 3.5 dB under the model's. An earlier form of
+this paragraph compared the harmonics with the floor row plus 4.8 dB for
+three bins, which the row already holds, and so took the floor 4.8 dB too
+high; it concluded that the model did not reproduce the -10.5 dBFS record.
+The floor at each harmonic's place (below) shows that one record cannot
+tell: the model's own record, started from other states, reads as high.
+
+What the per-cycle table of the -10.5 dBFS record showed: the seeded
+per-cycle difference (model's int1 less the transistor's, 4,096 cycles) was
+fitted by least squares to the cycle's step of x1 (dx, the change over ph2)
+and to x1 at its start (x0). A cubic in dx alone takes its rms from 0.041 to
+0.029 mV (coefficients 0.17 mV/V, -0.07 mV/V² and -6.0 mV/V³), and adding
+x0, x0², x0³, the bit and the previous bit to 0.016 mV; at -4.5 dBFS the
+same fits take 0.052 mV to 0.039 and 0.029 mV. The difference is therefore
+mostly an odd function of the step, which the model's settling term (a tanh
+closing with one tau and two slew rates, fitted to five steps) does not have
+the shape of. This supersedes the reading of the 256-cycle ``loop_dc`` runs
+at +0.3 FS below, where x1 and its steps span too little to show the shape.
+That cubic is too small to make the third harmonic, though (below): it stays
+within ``model_follow``, and no settling term was refitted to it.
+
+The floor at each harmonic's place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second-order loop shapes its quantisation noise to rise as the fourth
+power of frequency through the band, so the three bins of bin 5's third
+harmonic (bins 14 to 16, 17.5 to 20 kHz) hold the band's largest noise,
+about 5 dB over the band mean on the f⁴ shape alone, and one record's
+reading there scatters as that noise does. ``make sine-spread``
+(``model/sine_spread.py``, bench ``sine_spread`` in ``benches/sine.toml``)
+characterises each corner and runs the model at each amplitude of the
+records 200 times as ``make sine-model`` runs it (noise sources at zero, the
+same input, start and counted cycles): once from reset, which is the model's
+record in the table above, reproduced to the printed digits, and 199 times
+with int2 started at k x 1e-3 FS, which changes only the realisation of the
+quantisation noise. It prints each figure's median and 5th and 95th
+percentiles, and for each bin the mean power and the power of the mean
+spectrum: a harmonic keeps its phase from one start to the next and stays in
+the mean spectrum, while noise falls there by 10 log 200 = 23 dB. Runs:
+``signoff sim benches/sine.toml sine_spread --corner CORNER --samples 0 -j
+1`` at ss_n40C_1v62 and tt_027C_1v80 on the tree of commit 468d02a with
+``model/sine_spread.py`` added (the commit after it), int1 extracted (845
+capacitors in int1's subcircuit in each run's ``cells.spice``), 946 s of
+wall time and 346 s of user CPU at ss, sharing the machine with the CI run
+of 468d02a, and 144 s and 140 s at tt. Commit d4261c6 moved the set-up and
+the printing into functions shared with ``sine_match``; the tt run repeated
+on it printed the same figures and wrote the same realisations' file, and
+so did a third tt run on commit 01a5df0, where the bench takes its complex
+spectrum from ``measure/sine.py`` (which ``bin_power`` now squares) instead
+of its own copy. The transistor figures are those of
+the records above (commit a43766c); the rank is the share of the 200 model
+records whose figure lies under the transistor's, read from the bench's
+``sine_spread_AMPLITUDE_runs.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Figure
+     - Transistors
+     - Model from reset
+     - Model, median (5 to 95%)
+     - Rank
+   * - ss, -4.5 dBFS
+     - SNDR (dB)
+     - 83.8
+     - 83.9
+     - 83.5 (79.4 to 87.4)
+     - 54.0%
+   * - ss, -4.5 dBFS
+     - HD2 (dBc)
+     - -88.9
+     - -93.3
+     - -93.4 (-99.6 to -89.6)
+     - 97.5%
+   * - ss, -4.5 dBFS
+     - HD3 (dBc)
+     - -86.3
+     - -85.1
+     - -85.1 (-91.5 to -80.2)
+     - 35.5%
+   * - tt, -4.5 dBFS
+     - SNDR (dB)
+     - 82.4
+     - 82.9
+     - 84.1 (78.5 to 87.8)
+     - 28.0%
+   * - tt, -4.5 dBFS
+     - HD2 (dBc)
+     - -89.1
+     - -101.7
+     - -94.6 (-100.2 to -90.6)
+     - 100.0%
+   * - tt, -4.5 dBFS
+     - HD3 (dBc)
+     - -84.0
+     - -85.7
+     - -85.6 (-93.1 to -79.1)
+     - 70.5%
+   * - ss, -10.5 dBFS
+     - SNDR (dB)
+     - 78.8
+     - 82.3
+     - 81.1 (78.3 to 83.8)
+     - 9.5%
+   * - ss, -10.5 dBFS
+     - HD2 (dBc)
+     - -92.6
+     - -92.3
+     - -91.6 (-97.5 to -86.8)
+     - 40.5%
+   * - ss, -10.5 dBFS
+     - HD3 (dBc)
+     - -80.1
+     - -88.1
+     - -83.7 (-89.5 to -79.8)
+     - 93.5%
+
+* Third harmonic. The transistor's HD3 lies within the model's 5 to 95%
+  spread in every record: at the 35.5th and 70.5th percentile at -4.5 dBFS (ss, tt) and
+  at the 93.5th at ss, -10.5 dBFS, under its 95th of -79.8 dBc. At ss, -10.5 dBFS the model's bins 14 to
+  16 hold -89.7, -87.0 and -87.0 dBc on average, of which the mean spectrum keeps
+  -98.7, -91.1 and -91.9 dBc: most of what one record reads there is noise. The model
+  reproduces the third harmonic of the three records within their floor,
+  and ``model_hd3_below_peak`` leaves ``signoff/pending``.
+* The step's cubic. In a scratch copy of the model (not committed) the
+  record's cubic, 6.0 mV/V³ x dx³, was added to int1's end of ph2 and
+  carried whole into x1, the most that it can do, and run over the same 200
+  starts at ss with the parameters that ``loop_dc`` characterised in the CI
+  run of 468d02a (without the cubic they give the bench's medians to the
+  printed digits); the median HD3 went from -83.7 to -84.0 dBc at -10.5 dBFS
+  and from -85.1 to -87.3 dBc at -4.5 dBFS. By hand: an error c dx³ in a
+  cycle whose step is dx = a(u - y), a = a1 x 1.2 V = 0.2 V, is an input
+  error of c a² (u - y)³ FS, whose part in the band is c a² (2u - 2u³), a
+  third harmonic of c a² A² / 2 of the tone: -99 dBc at -10.5 dBFS, far
+  under what one record reads there, and -87 dBc at -4.5 dBFS, within the
+  spread.
+* SNDR. The transistor's SNDR lies within the spread: at the 54th and 28th
+  percentile at -4.5 dBFS (ss, tt) and the 9.5th at ss, -10.5 dBFS. One
+  record's SNDR spans about 8 dB of the model's starts at -4.5 dBFS, so a
+  single record tells little of it.
+* Second harmonic. At -10.5 dBFS the transistor's HD2 lies within the spread
+  (40.5th percentile). At -4.5 dBFS it lies at the top of it at both
+  corners: the 97.5th percentile at ss (-88.9 dBc against a 95th of -89.6)
+  and at tt as high as the largest of the 200 (-89.1 dBc against -89.11).
+  The model's mean spectrum keeps about -105 dBc at bins 9 to 11, so its
+  second harmonic is negligible; the transistor's figure, less the model's
+  median noise there, leaves a second harmonic of about -91 dBc, if its
+  noise was at the median. Added to the sndr row's peak, that takes 82.3 to
+  81.7 dB at ss and, were it the same at ff where no record was made, 80.8
+  to 80.4 dB. Its source, an even-order term that the model lacks (int1's
+  two halves as drawn, the bootstrapped input switches, or int2 and the
+  comparator on their schematics), has not been looked for: that needs a new
+  record of 2.5 hours of one core with more nets saved. It stands in
+  ``signoff/pending`` as ``model_hd2_at_peak``, with no attempt made.
+
+The model's settling term
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characteriser compares its settling term with the step deck
+``char_int1_step`` on five steps (``int1_settling.txt``); before this issue
+the term was low at ss by up to 9 times on the large steps. Each attempt was
+run in a scratch copy of the characterisation at ss and tt on the mended
+circuit, reading the same comparison.
+
+1. Joint fit of tau and both slew rates over all steps, as before: on the
+   -0.4 V step at ss the model ended at 0.012 mV against the deck's 0.102 mV,
+   worst ratio 8.7. Cause: the fit weighed every point of the tails alike, so
+   the large early errors set tau and the last decades, which decide the end
+   of ph2, were left to it.
+2. The same fit with a floor on each point's weight (0.1 mV, then 20 uV): the
+   -0.4 V step ended at 0.030 and 0.036 mV against 0.102 mV. Better, still
+   low by about 3.
+3. Adopted (commit a2c23b3): tau is the median, over the steps, of each step's
+   own tail between 10 mV and 0.3 mV of remaining error (below 0.3 mV the
+   reference, x1 at the end of the next ph1, differs from the settled ph2 by a
+   few tens of microvolts), and the rising and falling slew rates are fitted
+   with tau fixed. At ss tau is 7.2 and 7.5 ns; the steps end at 0.031,
+   0.012 and 0.075 mV against the deck's 0.102, 0.016 and 0.091 mV (-0.4,
+   -0.3 and +0.4 V), worst ratio 3.1 to 3.3 on the smaller steps, and tt
+   matches the deck within its tail. ``tests/test_characterise.py`` holds the
+   tail reading's cases.
+
+A failure of the adopted reading: with the planted fault ``ota1_bias_half``
+(half of ota1's bias feed left out) the -0.39 and +0.38 V steps at ss are
+still slewing when ph2 ends, 25 and 67 mV short, so they have no tail between
+10 and 0.3 mV, and the characteriser refused the corner: the model bench then
+printed no sndr at all, which fails the row but moves no figure of the
+model, as the fault must. Cause: every step of a direction was required to
+have a tail. Fix (``tails`` in ``model/characterise.py``, two cases in
+``tests/test_characterise.py``): tau is the median of the steps that reach
+their tail, and a step still slewing is left to the slew fit, which still
+takes it; only a direction with no step in its tail is refused, and a
+step whose tail does not close is refused as before (a first form of the fix
+skipped that step too, which would have hidden it; commit after 9cd21cd). On the
+nominal circuit every step reaches its tail, so its parameters do not move.
+With the fault the model bench at ss (``signoff sim signoff/vestrim.toml
+model --corner ss_n40C_1v62 --samples 0 -j 1`` on a patched copy of commit
+7d253a7 with the fix) printed a peak of 75.8 dB, against 80, with the model's
+end of ph2 at 12.7 and 16.9 mV against the deck's 25.3 and 61.2 mV on the two
+large steps (worst ratio 3.6).
+
+The term stays low by about 3 on some steps at ss. How much that can cost is
+bounded by the per-cycle comparison below, which reads the model's int1
+against the transistor's own x1 and holds the difference with a row.
+
+The loop's systematic offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset of 5e-4 FS at ss was the bottom-plate term above and went with the
+mend: the per-cycle mean at ss was -0.014 mV (7e-5 FS) and at tt 1 uV in
+the scratch runs of the mend, and -0.033, -0.016 and -0.017 mV at ss, tt and
+ff in the clean-clone CI run of commit 3b63fe9 (an input offset of at most
+0.2 mV, 1.7e-4 FS).
+One attempt to carry a systematic offset in the model was made: a balanced
+pair of steps in ``char_int1_step`` read as the loop's per-cycle offset. It
+gave 43 uV at ss and 79 uV at tt against the loop's 14 uV and 1 uV, larger
+than what it was to model and of the wrong size at tt, so it was not adopted,
+and the model's offset term stays zero without mismatch. What is left of the
+offset is printed by ``loop_dc`` as ``follow_step_mean_mv`` and by the sine
+records as DC, and stands in ``signoff/pending`` as
+``model_loop_offset``.
+
+The per-cycle comparison in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop_dc`` saves int1's outputs and summing nodes at the end of each phase
+(``measure/cycles.py``). After the transistor loop, ``model/follow.py`` drives
+the model's int1 equation (``model/follow_tb.sv`` around
+``model/vestrim_model.sv``) with the same input and the transistor loop's own
+bits, in two ways:
+
+* seeded: every cycle starts from the transistor's x1 at the end of ph1, so
+  each difference at the end of ph2 is that of one cycle. ``loop_dc`` prints
+  ``follow_step_rms_mv``, ``follow_step_max_mv`` and ``follow_step_mean_mv``;
+* free: the model carries its own x1 from the first compared cycle on, so an
+  offset or a leak that it lacks shows as a drift (``follow_free_max_mv``).
+
+The project row ``model_follow`` holds ``follow_step_rms_mv`` at 0.069 mV at
+every corner. Its limit comes from the SNDR budget: a per-cycle difference d
+of x1 is an input error of d / a1 in that cycle; taken as white, 1/128 of its
+power falls in the band. At -4 dBFS the sndr row's 80 dB allows 53.5 uV of
+in-band noise, against the architecture's estimate of 39 uV at
+ff_085C_1v98, so a model error may add sqrt(53.5^2 - 39^2) = 36.7 uV, which is
+an rms d of 36.7 uV x sqrt(128) / 6 = 69 uV with a1 = 1/6 (a1 from the
+architecture's coefficients).
+
+In a ``loop_dc`` run at ss on the tree of commit a2c23b3 (``signoff sim
+signoff/vestrim.toml loop_dc --corner ss_n40C_1v62 -j 1 --samples 0``) the
+seeded difference was 0.0448 mV rms, 0.081 mV at most and -0.033 mV in the
+mean, and the free one 1.87 mV at most. The clean-clone CI run of commit
+3b63fe9 (model against the extracted int1's loop, 256 cycles at +0.3 FS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - seeded rms / max / mean (mV)
+     - free max / mean (mV)
+     - model_diff_fs
+   * - tt_027C_1v80
+     - 0.0188 / 0.0363 / -0.0164
+     - 2.38 / -1.20
+     - 0
+   * - ss_n40C_1v62
+     - 0.0448 / 0.0813 / -0.0332
+     - 1.87 / -0.94
+     - 0
+   * - ff_085C_1v98
+     - 0.0292 / 0.0625 / -0.0165
+     - 2.65 / -1.32
+     - 0.0078
+
+``model_follow`` is met at every corner, by 1.5 times at ss. The free
+model drifts by about 1 mV from the transistor's x1: driven by the same bits
+with no loop around it, its int1 integrates the per-cycle mean of -0.02 to
+-0.03 mV until its own leak holds it, which is the offset that the model
+lacks (below).
+
+The residue of 0.02 to 0.09 mV a cycle is not the simulator's: the same run
+at tt with reltol 1e-4 in place of signoff's default gave 0.068 mV against
+0.068 mV (scratch runs on the mend's tree). Fits of it to the bit, to the step
+of x1 and to x1 itself over the 256 cycles of ``loop_dc`` at +0.3 FS left
+most of it; over the 4,096 cycles of the sine records, whose x1 and steps
+span far more, a cubic in the step takes most of it, so it is the settling
+term's shape (subsection on the records of the mended circuit above). It
+is within the row.
+
+Gain of the first integrator over its swing
+-------------------------------------------
+
+Ends of the staircase
+~~~~~~~~~~~~~~~~~~~~~
+
+``measure/staircase.py`` counted a step only if its midpoint lay within
+±0.6 V, so with x1 held at +0.76 V and steps of about 0.1 V the step across
++0.6 V was dropped, and nothing between +0.56 and +0.60 V was measured, where
+the gain falls fastest (design review, finding 17). It now counts every step
+that overlaps ±0.6 V and refuses a record whose counted steps do not reach
+both ends (``tests/test_int1_gain.py``, with a weak step across +0.6 V). On
+the circuit of commit faf0343, before the mend of commit a347047, the
+corrected reading gave 67.59, 67.62 and 59.57 dB at tt, ss and ff, nominal,
+and 65.56 to 68.35 dB over the 30 samples at ss: ff was under the 60 dB row,
+near +0.6 V. After the mend of commit a347047 (the small groups' vcm
+switches, and cmfb1's refresh-plate tracks balanced, which took the output
+common mode's tilt over x1 from 10.7 to 0.7 mV/V; section on the slow
+corner), ``signoff run signoff/int1.toml`` on the mended drawing gave 68.30 dB at tt and 60.90 dB at
+ff, SIGNOFF PASS; at the four crossings (``make crossings``, int1_gain only)
+60.27 (ff_085C_1v62), 60.79 (ff_085C_1v98_rchigh), 73.73 (ss_n40C_1v98) and
+69.36 dB (ss_n40C_1v62_rclow); 63.71 to 67.96 dB over the 30 samples at ss.
+
+A held-phase sweep beside the staircase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``int1_gain`` takes about 70 s of one core a run, and its 45 runs in CI about
+49 CPU minutes. ``benches/int1_gain_dc.sp`` holds int1's switches in the ph2
+state, holds the common mode from the bench, drives the summing nodes so that
+x1 follows a slowly swept target, and reads the gain over every 10 mV step of
+x1 that overlaps ±0.6 V (``measure/gain_sweep.py``, run by ``signoff sim
+benches/crossings.toml int1_gain_dc``). Both were run on the mended drawing
+(commit a43766c) on the same samples: ``signoff sim signoff/vestrim.toml
+int1_gain`` and ``signoff sim benches/crossings.toml int1_gain_dc``, each
+``--corner ss_n40C_1v62 --samples 6`` and ``--corner
+tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 --samples 0``, int1 extracted in both
+(853 capacitors in each run's ``cells.spice``). At tt the sweep took 2 s and
+the staircase 68 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Staircase (dB, at V)
+     - Held-phase sweep (dB, at V)
+     - Difference (dB)
+   * - tt_027C_1v80
+     - 68.30 at -0.60
+     - 68.11 at +0.60
+     - -0.19
+   * - ff_085C_1v98
+     - 60.90 at -0.61
+     - 60.96 at +0.60
+     - +0.06
+   * - ss_n40C_1v62
+     - 66.93 at -0.10
+     - 72.61 at +0.60
+     - +5.68
+   * - ss_n40C_1v62 sample 1
+     - 67.96
+     - 72.10
+     - +4.14
+   * - ss sample 2
+     - 67.64
+     - 70.57
+     - +2.93
+   * - ss sample 3
+     - 67.31
+     - 72.01
+     - +4.70
+   * - ss sample 4
+     - 66.42
+     - 71.84
+     - +5.42
+   * - ss sample 5
+     - 66.78
+     - 73.10
+     - +6.32
+   * - ss sample 6
+     - 65.57
+     - 72.37
+     - +6.80
+
+They agree within 0.2 dB at tt and ff, where the gain falls at the ends of
+the swing, and disagree by 2.9 to 6.8 dB at ss, where the staircase's least
+gain lies near mid-swing (-0.17 to +0.06 V over the samples). The sweep
+cannot see what sets it there: in the staircase cmfb1 refreshes its plates
+every ph1 and the common mode of the outputs moves by up to 57 mV over the
+swing in a sample at ss (``common_read``, 0.80 to 0.88 V over the samples,
+against 0.81 V held within 3 mV at tt), while in the sweep the bench holds
+the common mode and nothing is clocked. A second cause, Cs2's charge left
+unsettled at the end of ph1 at ss, was seen in a probe of the first
+comparison on the circuit before the mend and was not probed again on the
+mended one. The sweep therefore reads
+high by up to 7 dB exactly where the row binds, so the staircase keeps the
+row, ``signoff/int1.toml`` and the characteriser's e(x), and the sweep stays a
+bench of ``benches/crossings.toml`` that serves no row. The time was found in
+the other benches (section on CI time for a two-core machine).
+
+Release of the bias start-up device
+-----------------------------------
+
+``bias_start_current`` holds the bias generator's current after the supply
+ramp at 20 uA at least, while it runs at 186 to 211 uA, so a start-up device
+that never let go would still pass (design review, finding 18).
+``bias_startup`` now also prints ``startup_gate_mv``, the gate of the start-up
+device xst at the end of the ramp, and the project row
+``bias_start_release`` holds it at 300 mV at most for ramps of 0.1 us, 10 us
+and 10 ms at every corner. xst's threshold at 100 nA x W/L is 0.43 V at ff,
+85 C (0.50 V at tt, 0.59 V at ss); at 0.3 V it passes 0.43 nA there, under
+0.05% of the 1 uA core branch that it would add to, so the row leaves at
+least 0.13 V to the threshold at every corner.
+
+In the clean-clone CI run of commit 3b63fe9 the gate sat at 3.99 mV at tt,
+0.10 mV at ss and 17.28 mV at ff, the same at all three ramps, on the
+schematic bias cell.
+
+CI time for a two-core machine
+------------------------------
+
+Four clean-clone CI runs of the signed-off circuit took 171 to 202 CPU minutes
+(section above). CI is held here to 150 CPU minutes on the slowest clean-clone
+run, aiming at 120, because a later machine may have two cores and CI has 120
+minutes, and drawing int2 and the comparator will add an estimated 7 to 24.
+Each faster bench below was run beside the slower one on the same circuit and
+samples before it replaced it; unless a run is named, the comparisons are
+scratch runs of ``signoff sim signoff/vestrim.toml BENCH --corner CORNER -j 1
+--samples 0`` on the mended circuit (commit a347047), the old bench from that
+commit and the new one from commit a210b11, int1 extracted in both.
+
+loop_dc takes in model_match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop_dc`` is one command bench (``model/loop_dc.py``, time-out 50 minutes).
+It characterises the corner and runs the model first, so that a refusal there
+costs the characterisation alone and not ten minutes of transistor loop; it
+then runs ``benches/loop_dc.sp`` through the header and netlist as a plain
+deck, reads it as ``loop_trim``'s post reads it, and prints
+``mean_error_fs``, ``power_mw``, ``mean_model``, ``model_diff_fs`` (the
+locked ``model_match`` row), the settling figures and the per-cycle
+``follow_*`` figures (section on the slow corner). The ``model_match`` bench
+and ``model/match.py`` are gone. Since the characterisation is now part of
+``loop_dc``, **dc_mean and power fail with any failure of the
+characterisation or of the Icarus build at that corner**, as model_match did.
+``make sim`` runs ``loop_trim`` at code 0, a plain deck with no model and no
+Icarus (design review, finding 29). The characteriser refuses a netlist in
+which a cell that ``signoff/vestrim.toml`` lists with a layout is missing, so
+once int2 is drawn a command bench whose
+``cell`` list lacks it fails rather than reading ``spice/int2.spice``
+(finding 26; ``tests/test_characterise.py``).
+
+A nearer start
+~~~~~~~~~~~~~~
+
+The loops started from zero states with every phase low at t = 0, which left
+each OTA's cmc to the switch junctions' gmin: the outputs began near ground
+and the loop took about 15 cycles to reach its pattern, so 32 cycles were
+discarded. They now start with x1 at 0 and x2 at -0.06 V around an output
+common mode of 0.8 V, with each cmc held at its replica's vbref for the first
+nanosecond (``benches/loop.inc``), and 16 cycles are discarded; int2's
+refresh capacitors still start empty and bring its common mode within 1 mV in
+about 16 cycles. The model starts from the same states. The means of the 256
+counted cycles before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 32 discarded, zero start
+     - 16 discarded, near start
+   * - tt_027C_1v80
+     - 0.30469
+     - 0.30469
+   * - ss_n40C_1v62
+     - 0.29688
+     - 0.30469
+   * - ff_085C_1v98
+     - 0.30469
+     - 0.30469
+
+The window of counted cycles moved by 16 cycles, so at ss it holds one more
+one: 0.0078 FS is one count of 256, and both means lie either side of the
+input, 0.3. Supply power agreed to four digits at every corner. In the
+clean-clone CI run of commit 3b63fe9 the means were 0.30469, 0.30469 and
+0.29688: ff read one count lower than the scratch run above. The deck is the
+same; the cause was not traced, and one count is within the row's 0.03 FS
+by a factor of ten.
+``loop_trim`` at +31 read 0.0391 and 0.0469 (one count), and at -31 0.5625
+in both.
+
+trim_weights on int2's sampling network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``trim_weights`` loaded int1 with the whole int2; int2's rest never reaches
+x1, so it is now loaded with int2's sampling network alone, its summing nodes
+a 0.2 V source, as ``int1_gain`` is. The same change found the cause of the
+shift of every non-zero code by about -0.05 units at ff (design review,
+finding 19): every phase is low at t = 0, so the operating point left int1's
+cmc to the switch junctions' gmin and x1's common mode started at 0.23 V; at
+ff it was still rising through the code-0 block after the settling cycles, and
+each later code was read against a moving reference. cmc is now held at the
+replica's vbref for the first nanosecond, as in the loops, and four settling
+cycles in place of twelve are discarded. The largest trim-bit error was 0.019,
+0.077 and 0.027 units at tt, ss and ff with the new bench. CPU time a run went
+from 105, 133 and 143 s to 75, 101 and 108 s at tt, ss and ff.
+
+The comparator's delay run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``comp_offset``'s delay run had a step bound of 0.05 ns, about a third of each
+run. With 1 ns the 90 pairs of trip points over the three corners and 30
+samples were the same, the power moved by 0.5% and the delay by 10 ps at tt
+and ff and by -0.09 to +0.14 ns at ss (where 0.2 and 0.5 ns moved it as far),
+and a sample took 3.95 s in place of 5.74 s.
+
+The job count
+~~~~~~~~~~~~~
+
+The job count of ``make test`` stays at four runs at once. A measure of CI's
+CPU time at four and at six runs needs an otherwise idle machine; during this
+work the sine records of ``make sine`` ran on three cores for most of the
+time, so the comparison was not made, and the four-run cap rests on the
+``int1_gain`` figures in the Makefile's comment.
+
+The clean-clone CI run
+~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 3b63fe9 (``.ci/run`` with an empty HOME and
+only the shared folder beside the clone, 8 cores, four runs at once) ended
+SIGNOFF PASS for both configurations, every row met and 4 of 4 faults caught,
+in 2,527 s and **145.9 CPU minutes**. The three ``make sine`` records ran on
+three other cores throughout, so seven simulations shared the machine for
+most of the run, against four in the runs of the section above; at eight at
+once an ``int1_gain`` run had cost about a fifth more CPU time, so the figure
+is more likely high than low. The clean-clone CI run of commit 0009987, which
+changed only documents, ``doc/plots.py`` and ``signoff/pending``, ran on an
+otherwise idle machine: SIGNOFF PASS for both configurations with
+``spec/values.csv`` of both identical to that of 3b63fe9 and the same four
+faults caught, in 2,501 s and **144.0 CPU minutes**. The clean-clone CI run
+of commit 468d02a, which changed only which steps the settling fit skips
+(none on the nominal circuit), gave the figures recorded from those runs in
+its ``spec/values.csv`` (their folders were on a machine since replaced, so
+the figures were compared, not the files) and the same four faults caught, in 2,954 s and **138.3 CPU
+minutes**; it shared the machine with the ``sine_spread`` runs for 19 minutes,
+and for part of it the host took up to 62% of the machine's time (``top``'s
+steal), which lengthens the wall time. In it 56 run folders' ``cells.spice``
+hold int1's subcircuit, 53 with its 845 capacitors and 3 with 847 (the
+``dac16_under_top_spines`` fault). The clean-clone CI run of commit f18e082
+(the sine records' floor and its bench, outside CI; ``model/simulate.py``
+gained an option that CI's benches do not pass) ran alone on the machine:
+``spec/values.csv`` of both configurations byte for byte that of the run of
+468d02a, the same four faults caught and the same 53 and 3 ``cells.spice``
+files, in 1,655 s and **97.3 CPU minutes**. That of commit 01a5df0 (the
+sine reading's complex spectrum moved into ``measure/sine.py``, outside CI's
+benches) ran alone as well: both ``spec/values.csv`` byte for byte those of
+f18e082, 4 of 4 faults, the same 53 and 3 ``cells.spice`` files, in 1,758 s
+and **101.7 CPU minutes**. The same benches thus took 97 to
+146 CPU minutes with the host's load and what shared the machine; the
+slowest run is the figure held. All runs are within
+the 150 CPU minutes held here, but the slowest is not at the 120 aimed at, and drawing int2
+and the comparator (7 to 24 more) would take CI over 150, so ``ci_cpu`` stays
+in ``signoff/pending``.
+The ngspice runs of that CI run, by the time from each deck to the end of its
+log (one thread a run; the rest is signoff, extraction, the model in Icarus,
+the flow and pytest), beside the run of 579f820:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - 579f820 (CPU min)
+     - 3b63fe9 (CPU min)
+   * - transient loops on the extracted int1: ``loop_dc`` (3, with
+       ``model_match``'s 3 before), ``loop_trim`` (2)
+     - 77.6
+     - 47.9
+   * - ``int1_gain``, 30 samples at ss
+     - 32.6
+     - 30.0
+   * - ``trim_weights``: its row (3), the two trim faults (6), within
+       ``trim_search`` (3)
+     - 29.3
+     - 21.2
+   * - ``int1_gain`` and ``char_int1_step`` within the characterisations
+       (12 each)
+     - 23.4 (with signoff/int1.toml's 3)
+     - 19.7 (without signoff/int1.toml's 3)
+   * - ``comp_offset``, 30 samples at three corners
+     - 8.3
+     - 5.5
+   * - every other ngspice run
+     - 6.3
+     - 5.8
+   * - all ngspice runs of signoff/vestrim.toml
+     - 177.4 (both configurations)
+     - 130.1
+
+``loop_dc``'s transistor loop (272 cycles) printed ``loop_cpu_s`` of 591.5,
+626.8 and 517.8 s at tt, ss and ff and its characterisation 119.6, 134.9 and
+131.0 s. The largest items left are the 30 ``int1_gain`` samples (30 minutes,
+which the held-phase sweep cannot replace) and ``loop_trim``'s two codes (19
+minutes). Drawing int2 and the comparator adds an estimated 7 to 24 minutes,
+so the 150 would not hold on a two-core machine with the present benches; the
+next place to look is the staircase itself (fewer held cycles per step at the
+samples, which must first be shown to give the same least gain).
 
 Measurement code
 ----------------

@@ -5,7 +5,8 @@ The plan was reviewed twice before the circuits were built, each time from the
 specification and the plan alone, by working concrete cases through it. No
 circuit was simulated in either review. A third review read the first whole
 circuit together with the plan for the corners, the layout, the model and the
-trim logic. The tables below keep each finding,
+trim logic, and a fourth the signed-off circuit, with transistor sine records
+on the extracted int1. The tables below keep each finding,
 its failing case, its severity, the fix, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the row says so and
 the item stands on the pending list (``signoff/pending``).
@@ -255,3 +256,177 @@ concrete case; the runs named beside it are recorded in the design notes.
        6,240 cycles plus the synchroniser's delay.
      - The START-after-LOAD case of ``trim_bench`` (``logic_bench``), and
        the tester procedure of the datasheet.
+
+Fourth review
+-------------
+
+The signed-off circuit was read as netlists, benches, model, logic and
+documents; the README's commands were run as a new user would; the tester
+procedure was run against the RTL; and a sine was run through the transistor
+loop on the extracted int1 at tt and ss beside the model. The runs named
+beside each finding are recorded in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - ``int1_gain`` counted a step only if its midpoint lay within ±0.6 V,
+       so the step across +0.6 V was dropped and nothing between +0.56 and
+       +0.60 V was measured, where the gain falls fastest.
+     - serious
+     - Every step that overlaps ±0.6 V counts; a record whose counted steps
+       do not reach both ends is refused. The corrected reading found 59.57
+       dB at ff on the circuit before the mend of commit a347047; the mended
+       drawing gives 60.90 dB.
+     - ``tests/test_int1_gain.py`` (a weak step across +0.6 V, short
+       records); ``int1_gain`` at every corner, its 30 samples at ss, ``make
+       crossings`` (design notes, gain of the first integrator).
+   * - 18
+     - ``bias_start_current`` passes at 20 uA while the bias runs at 186 to
+       211 uA, so a start-up device that never let go would pass.
+     - minor
+     - ``bias_startup`` prints the start-up device's gate; the project row
+       ``bias_start_release`` holds it at 300 mV at most.
+     - ``bias_startup`` at every corner and at ramps of 0.1 us, 10 us and 10
+       ms.
+   * - 19
+     - Every non-zero trim code read about -0.05 units at ff.
+     - minor
+     - Cause: int1's cmc started at the switch junctions' gmin, so the common
+       mode was still rising through the code-0 block at ff. The bench holds
+       cmc at the replica's vbref for the first nanosecond; cause recorded in
+       the design notes and the deck.
+     - ``trim_weights`` at every corner.
+   * - 20
+     - START held high through the release of RESET_N counted as an edge, and
+       START won over LOAD in the same clock, so a part could run a search on
+       the real bridge.
+     - serious
+     - A level held through reset is no edge: the synchronisers are set by
+       reset and an edge counts only after a low level is seen. LOAD wins
+       when both rise in one clock.
+     - ``trim_bench`` cases: START high through reset then LOAD, START and
+       LOAD together (design notes of the trim logic).
+   * - 21
+     - START or LOAD raised in the last clocks of a search was acted on after
+       it ended, replacing the code just found.
+     - serious
+     - The synchronisers are held while a search runs, so every edge that
+       arrives during a search, including one still in the synchroniser when
+       it ends, is dropped.
+     - ``trim_bench`` cases: START and LOAD raised one, two and three clocks
+       before the end.
+   * - 22
+     - The datasheet's search procedure waited for a fall of DONE that never
+       comes after reset, and its restore timing was wrong right after reset.
+     - moderate
+     - The procedures are written against the RTL, each wait bounded and
+       started from a defined state.
+     - ``tb/trim_procedure.sv``, which follows the datasheet's steps, run
+       within ``trim_bench``.
+   * - 23
+     - The datasheet gave the input as ±0.6 V differential (-6 dBFS) but
+       quoted peak SNDR at -4.5 and -3.5 dBFS, outside that range.
+     - moderate
+     - The datasheet states the range over which the loop stays stable, where
+       the peak is measured, and SNDR at -6 dBFS beside the peak.
+     - The model bench's sweep in the last CI run; the datasheet's table.
+   * - 24
+     - ``make sim`` failed on a fresh clone (no layout) and printed nothing
+       for minutes; the README had no set-up.
+     - serious
+     - ``sim`` depends on ``layout`` and prints its stage and CPU time every
+       30 s; the README gives the set-up and the run time.
+     - A fresh clone and the README's commands in order.
+   * - 25
+     - Design-notes figures from before ota1's resize did not name their run;
+       the plots' limit lines had no legend and power.png drew the typical-
+       only 1 mW limit at every corner.
+     - minor
+     - The four sections name their runs and the current figures' place;
+       ``doc/plots.py`` draws legends and the 1 mW line at tt only.
+     - Reading against the last CI run; the plots of that run.
+   * - 26
+     - A command bench's netlist holds only its own ``cell`` list, so a drawn
+       int2 left out would be read from its schematic with no error.
+     - serious
+     - Every command bench lists every block; the characteriser refuses a
+       netlist that lacks a drawn cell.
+     - ``tests/test_characterise.py``; a count of int1's extracted capacitors
+       in each run's ``cells.spice``. The grep for the extracted int2 comes
+       with the drawn int2, a part not built yet (``signoff/pending``).
+   * - 27
+     - The model's int2 terms come from ota2 alone on its schematic, so a
+       drawn int2 that settles slowly or loses gain at its swing ends would
+       leave sndr unchanged.
+     - serious
+     - int2's leakage from an int2_gain staircase on the drawn int2, its
+       settling from a step deck of int2 itself.
+     - Comes with the drawn int2, not built yet; it stands in
+       ``signoff/pending``.
+   * - 28
+     - CI took 171 to 202 CPU minutes, and drawing int2 and the comparator
+       adds 7 to 24.
+     - serious
+     - model_match merged into ``loop_dc``, 16 discarded cycles from a nearer
+       start, ``trim_weights`` on int2's sampling network, a 1 ns bound in
+       the comparator's delay run. A held-phase sweep for ``int1_gain`` was
+       compared with the staircase and disagrees at ss by up to 6.8 dB, so
+       the staircase stays.
+     - The clean-clone CI run recorded in the design notes (CI time for a
+       two-core machine).
+   * - 29
+     - In the merged ``loop_dc`` a refusal of the characterisation would void
+       dc_mean and power after the transistor loop, and ``make sim`` would
+       need Icarus.
+     - moderate
+     - ``loop_dc`` runs the model side first; ``make sim`` runs
+       ``loop_trim``, a plain deck. dc_mean and power still fail with any
+       failure of the characterisation, as the design notes say.
+     - ``loop_dc``'s order in ``model/loop_dc.py``; ``make sim`` on a fresh
+       clone.
+   * - 30
+     - At ss the transistor sine record's second harmonic stood about 10 dB
+       above the model's.
+     - serious
+     - Cause: the 1-, 2- and 4-unit groups' vcm switches left their bottom
+       plates 0.2 V off vcm at ss on the extraction, an inter-symbol term;
+       widened to 1.2 um. The settling term's tau now comes from the steps'
+       tails. ``loop_dc`` compares the model's int1 with the transistor's
+       cycle by cycle, held by the row ``model_follow``.
+     - ``make sine`` records of the mended circuit beside the model (design
+       notes, the slow corner on transistors): at ss, -4.5 dBFS HD2 -88.9
+       dBc against the model's -93.3, SNDR 83.8 against 83.9 dB. Against
+       the model's record from 200 starting states (``make sine-spread``,
+       finding 32) every record's HD3 lies within the 5 to 95% spread; HD2
+       at -4.5 dBFS lies at its top at ss and tt, about -91 dBc that the
+       model lacks, in ``signoff/pending``. ``model_follow`` in CI.
+   * - 31
+     - The transistor loop carried 5.0e-4 FS of offset at ss that the model
+       lacked.
+     - minor
+     - It was the bottom-plate term of finding 30 and fell to about 7e-5 FS
+       with the mend. One attempt to characterise a systematic offset for the
+       model read the wrong size and was not adopted; the remainder stands in
+       ``signoff/pending``.
+     - ``loop_dc``'s ``follow_step_mean_mv`` and ``model_diff_fs``; the sine
+       records' DC.
+   * - 32
+     - Found after the review, in the design notes: the sine records'
+       harmonics were read against the floor row plus 4.8 dB for three
+       bins, which the row already held, and against a band mean, though
+       bin 5's third harmonic lies where the shaped noise is highest; so the
+       noise in those bins at ss, -10.5 dBFS was taken for a third harmonic
+       that the model lacked.
+     - minor
+     - The notes are corrected, and each record's figures are ranked in the
+       model's record from 200 starting states (``model/sine_spread.py``),
+       whose mean spectrum also tells a harmonic from noise.
+     - ``make sine-spread`` at ss and tt (design notes, the floor at each
+       harmonic's place); ``tests/test_sine.py``, the spread's cases.

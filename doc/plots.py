@@ -1,8 +1,9 @@
 """Plots of the datasheet, from the run folders of `signoff run signoff/vestrim.toml`.
 
-    python3 doc/plots.py [build/signoff/vestrim] [doc]
+    python3 doc/plots.py [build/signoff/vestrim] [doc] [SINE_MODEL_RUN]
 
-writes sndr.png, spectrum.png, trim.png and power.png. Needs matplotlib.
+writes sndr.png, spectrum.png, trim.png and power.png, and with the run folder of
+`make sine-model` (build/sine/model) sine.png. Needs matplotlib.
 """
 
 import pathlib
@@ -62,7 +63,7 @@ def sndr(runs, out):
     for corner in CORNERS:
         amplitude, value = columns(runs / "spec" / "model" / corner / "sweep.txt", 2)
         axis.plot(amplitude, value, marker=".", linewidth=1, label=corner)
-    axis.axhline(80, color="#c03030", linewidth=0.8, linestyle="--")
+    axis.axhline(80, color="#c03030", linewidth=0.8, linestyle="--", label="limit, 80 dB")
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR in 20 kHz (dB)")
     axis.legend(fontsize=7)
@@ -73,9 +74,10 @@ def spectrum(runs, out):
     fig, axis = figure()
     frequency, level = columns(runs / "spec" / "model" / "tt_027C_1v80" / "spectrum.txt", 2)
     axis.semilogx([f / 1e3 for f in frequency], level, linewidth=0.6)
-    axis.axvline(20, color="#c03030", linewidth=0.8, linestyle="--")
+    axis.axvline(20, color="#c03030", linewidth=0.8, linestyle="--", label="band edge, 20 kHz")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("level (dBFS)")
+    axis.legend(fontsize=7)
     save(fig, out, "spectrum.png")
 
 
@@ -99,13 +101,28 @@ def trim(runs, out):
 
 
 def power(runs, out):
-    power = [figures(runs / "spec" / "loop_dc" / corner / "run.log")["power_mw"] for corner in CORNERS]
+    power = [figures(runs / "spec" / "loop_dc" / corner / "command.log")["power_mw"] for corner in CORNERS]
     fig, axis = figure(4.0, 2.8)
     axis.bar(range(len(CORNERS)), power, color="#4070b0")
-    axis.axhline(1.0, color="#c03030", linewidth=0.8, linestyle="--")
+    # the limit holds at typical, 1.8 V and 27 C alone
+    axis.plot([-0.4, 0.4], [1.0, 1.0], color="#c03030", linewidth=0.8, linestyle="--", label="limit at tt, 1 mW")
     axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
     axis.set_ylabel("supply power (mW)")
+    axis.legend(fontsize=7)
     save(fig, out, "power.png")
+
+
+def sine(run, out):
+    fig, axis = figure()
+    path = run / "spec" / "sine_model" / "ss_n40C_1v62" / "sine_spectra_m4p5.txt"
+    frequency, transistor, model = columns(path, 3)
+    kilohertz = [f / 1e3 for f in frequency]
+    axis.plot(kilohertz, transistor, marker=".", linewidth=0.8, label="transistor loop, extracted int1")
+    axis.plot(kilohertz, model, marker=".", linewidth=0.8, label="model, noise off")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("level (dBFS)")
+    axis.legend(fontsize=7)
+    save(fig, out, "sine.png")
 
 
 def main(argv):
@@ -113,6 +130,8 @@ def main(argv):
     out = pathlib.Path(argv[2] if len(argv) > 2 else "doc")
     for plot in (sndr, spectrum, trim, power):
         plot(runs, out)
+    if len(argv) > 3:
+        sine(pathlib.Path(argv[3]), out)
     return 0
 
 
