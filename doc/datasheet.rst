@@ -194,6 +194,9 @@ Electrical characteristics
 
 Figures are from the CI run of commit 3b63fe9 on a clean clone (``.ci/run``,
 ``signoff run signoff/vestrim.toml`` and ``signoff run signoff/int1.toml``).
+The commit was made in a session whose work did not land and was committed
+again, so it is not in the repository's history (Design notes, section
+Commits named in these notes).
 The source column says what made each figure: **ext.** is the transistor
 circuit with int1 as its extraction, **sch.** a block bench on the schematic,
 **model** the real-number model with the block parameters of that corner and

@@ -8,6 +8,25 @@ is still missed. Figures name the run that made them. Circuit figures came
 from the schematic until int1 was drawn. Since then every figure says whether
 int1 was the schematic or its extraction.
 
+Commits named in these notes
+----------------------------
+
+The work of issue 12 was made as a series of commits (446c43d to 01a5df0,
+with 4368609 recording the CI run of 01a5df0) in a session whose work did not
+land: its machine was shut down while its hand-in was checked, and the work
+came back as uncommitted changes. It was committed again, in the commits from
+7ab4b0c to the commit that adds this section. They hold the work tree that
+came back, which has the changes of the last of those commits; the commit that
+adds this section adds only this section and a sentence on it in the README
+and the datasheet, and a later commit records the CI run of that tree. The
+hashes 446c43d, a2c23b3, a210b11,
+faf0343, a347047, a43766c, 868e3b8, 0009987, 3b63fe9, 7d253a7, 9cd21cd,
+468d02a, cc2a7f7, d4261c6, f18e082 and 01a5df0 in these notes, the README and
+the datasheet name those lost commits and the runs made on them; none is in
+this repository's history. The runs themselves are not repeated here except
+the clean-clone CI run (section CI time for a two-core machine, the run of the
+recommitted tree).
+
 Switch on-resistance at the slow corner
 ---------------------------------------
 

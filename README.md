@@ -80,7 +80,9 @@ CPU minutes on an idle host, and that of 01a5df0 (the sine reading's
 spectrum shared) the same figures in 1,758 s and 101.7 CPU minutes. All are
 within the 150 CPU minutes that CI is held to, but the slowest is not at the
 120 aimed at (`ci_cpu` in signoff/pending; the design notes give where the
-time goes).
+time goes). The commits named here were made in a session whose work did not land and was
+committed again; none is in this repository's history (the design notes, section Commits
+named in these notes).
 Corners are tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows
 give the mean ± 3 sigma of 30 samples. The netlist column says what int1 was in
 the bench: **ext.** is int1's extraction from `layout/int1.py` with every other
