@@ -3228,6 +3228,46 @@ so the 150 would not hold on a two-core machine with the present benches; the
 next place to look is the staircase itself (fewer held cycles per step at the
 samples, which must first be shown to give the same least gain).
 
+The clean-clone CI run of the recommitted tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit a2172e3 (the recommitted tree, section
+Commits named in these notes; ``.ci/run`` with an empty HOME and only the
+shared folder beside the clone, 8 cores, four runs at once, nothing else
+started on the machine) ended SIGNOFF PASS for both configurations, 28 of 28
+rows and 4 of 4 faults. Every row of the README's table of results and every
+figure that these notes keep from the runs of 468d02a to 01a5df0 read the
+same (sndr 81.75, 82.338 and 80.83 dB; dc_mean 0.0047, 0.0047 and 0.0031 FS;
+power 0.387 mW; model_follow 0.0188, 0.0448 and 0.0292 mV; the least
+int1_gain of the 30 samples 63.71 dB); the values.csv files of those runs
+were not kept, so the files were not compared byte for byte. 53
+``cells.spice`` files hold int1 with its 845 capacitors and 3 with 847. It
+took 4,192 s and **248.1 CPU minutes** for ``make test`` (1 h 10 min for the
+whole ``.ci/run``): the slowest clean-clone run, over the 150 held here, and
+on two cores about 124 minutes of wall time, over CI's 120.
+
+The same decks ran far slower in that run than before it or after it. By the
+time from each deck to the end of its log, the 30 ``int1_gain`` samples took
+97 to 205 s each (82.5 minutes in all, against 30.0 in the run of 3b63fe9),
+the three transistor loops of ``loop_dc`` printed ``loop_cpu_s`` of 721.2,
+928.3 and 771.6 s (591.5, 626.8 and 517.8 s in the run of 3b63fe9, which had
+seven simulations on the machine), and ``loop_trim`` 33.7 minutes against 19.
+The slowing was not even: the three ``int1_gain`` runs of
+``signoff/int1.toml`` in the first minute and the characterisations' ones in
+minute 2 took 59 to 65 s, those of samples 1 to 26 (started in minutes 18 to
+40) 140 to 205 s, those of samples 27 to 30 (minutes 41 and 42) 97 to 108 s,
+and the characterisations' ones from minute 43 on 77 to 100 s.
+After the run the tt deck of ``int1_gain`` from that run's folder took 64.3 s
+of user time alone and 60.4 to 71.6 s with four copies at once, so the decks
+themselves and four runs at once do not account for it. The kernel counted
+43 s of steal over the whole boot, so whatever slowed the machine is not
+shown as steal; the likely cause is the host's load on the cores under the
+machine. User time is the figure that ``.ci/run`` sums, and it grew with the
+slowing. ``ci_cpu`` stays in ``signoff/pending`` with this run's figure as
+the slowest. The held figure moves by a factor of 2.5 on the same tree with
+the host alone, so a count of instructions (``valgrind --tool=callgrind`` on
+a deck) would hold CI's cost where seconds cannot. That change is not made.
+
 Measurement code
 ----------------
 

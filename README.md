@@ -77,10 +77,12 @@ figures on an idle machine in 2,501 s and 144.0 CPU minutes, and that of
 the same figures again in 2,954 s and 138.3 CPU minutes, and that of f18e082
 (the sine records' floor, outside CI) the same figures in 1,655 s and 97.3
 CPU minutes on an idle host, and that of 01a5df0 (the sine reading's
-spectrum shared) the same figures in 1,758 s and 101.7 CPU minutes. All are
-within the 150 CPU minutes that CI is held to, but the slowest is not at the
-120 aimed at (`ci_cpu` in signoff/pending; the design notes give where the
-time goes). The commits named here were made in a session whose work did not land and was
+spectrum shared) the same figures in 1,758 s and 101.7 CPU minutes. The
+clean-clone CI run of the recommitted tree, commit a2172e3, gave the same figures
+in 4,192 s and 248.1 CPU minutes, on a host that ran the same decks up to 3.4
+times slower during it. That is the slowest run, over the 150 CPU minutes that CI
+is held to and the 120 aimed at (`ci_cpu` in signoff/pending; the design notes give where the
+time goes). The commits named here before a2172e3 were made in a session whose work did not land and was
 committed again; none is in this repository's history (the design notes, section Commits
 named in these notes).
 Corners are tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and mismatch rows
