@@ -572,6 +572,16 @@ ORDER = ("full_scale_v int1_input_gain int1_dac_gain int1_top_ratio int1_error_1
          "ota1_offset_v noise_ktc_fs noise_ota1_thermal_fs noise_ota1_flicker_fs noise_seed ").split()
 
 
+def quiet_model(work):
+    """Characterises the corner that signoff gives and writes the model's parameters with every
+    noise source at zero: (parameter file, compiled tone_tb, characterised figures, CPU time)."""
+    params, characterised, cpu = characterise(work / "characterise", with_trim=False)
+    quiet = dict(params, **{name: 0.0 for name in simulate.NOISE_SOURCES})
+    params_file = work / "model.params"
+    write_params(params_file, quiet)
+    return params_file, simulate.compile_model(work / "model"), characterised, cpu
+
+
 def write_params(path, params):
     missing = [name for name in ORDER if name not in params]
     if missing or not all(math.isfinite(params[name]) for name in ORDER):

@@ -8,8 +8,6 @@ an offset or a leak that the model lacks shows as a drift. Both are seeded up to
 compared cycle, so the loop's start stays out of the comparison.
 """
 
-import subprocess
-
 import numpy as np
 
 from model import simulate
@@ -29,9 +27,7 @@ def run(vvp, params, work, inputs_fs, table, seeded, start):
     command = ["vvp", "-n", str(vvp), f"+params={params}", f"+cycles={cycles}", f"+out={out}", f"+start={start}"]
     if seeded:
         command.append("+seeded")
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
-        raise simulate.ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-500:]}")
+    simulate.run_vvp(command)
     values = np.loadtxt(out, ndmin=2)
     if values.shape != (table.shape[0], 2) or not np.all(np.isfinite(values)):
         raise simulate.ModelError(f"{out}: expected {table.shape[0]} rows of two finite values")

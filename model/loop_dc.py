@@ -10,7 +10,6 @@ int1 with the transistor loop's own bits and compares x1 cycle by cycle.
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -49,22 +48,12 @@ def model_bits(vvp, params_file, work, settings):
     decision after k, so bit k is output k - 1. The deck's x2 starts below the comparator's
     threshold, so its bit 0 is the zero that the model's reset leaves in y.
     """
-    full_scale = characterise.FULL_SCALE
     if settings["x2_start_v"] >= 0:
         raise characterise.Failure(f"{DECK}: x2 must start below zero, as the model's y does")
-    bits = work / "bits.txt"
-    command = ["vvp", "-n", str(vvp), f"+params={params_file}", f"+bits={bits}",
-               f"+cycles={int(settings['counted'])}", f"+skip={int(settings['first']) - 1}",
-               f"+dc={settings['input_fs']!r}", f"+code={int(settings['trim_code'])}",
-               f"+x1_start={settings['x1_start_v'] / full_scale!r}",
-               f"+x2_start={settings['x2_start_v'] / full_scale!r}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
-        raise simulate.ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-500:]}")
-    values = np.loadtxt(bits, dtype=str, ndmin=1)
-    if values.size != settings["counted"] or not np.all(np.isin(values, ("0", "1"))):
-        raise simulate.ModelError(f"{bits}: expected {int(settings['counted'])} bits of 0 and 1")
-    return np.where(values == "1", 1, -1)
+    return simulate.run(vvp, params_file, work / "bits.txt", int(settings["counted"]), dc=settings["input_fs"],
+                        code=int(settings["trim_code"]), skip=int(settings["first"]) - 1,
+                        x1_start=settings["x1_start_v"] / characterise.FULL_SCALE,
+                        x2_start=settings["x2_start_v"] / characterise.FULL_SCALE)
 
 
 def transistor_loop(runner, settings):
@@ -93,11 +82,7 @@ def main():
         settings = deck_settings(runner)
 
         # model side
-        params, _, char_cpu = characterise.characterise(work / "characterise", with_trim=False)
-        quiet = dict(params, **{name: 0.0 for name in simulate.NOISE_SOURCES})
-        params_file = work / "model.params"
-        characterise.write_params(params_file, quiet)
-        vvp = simulate.compile_model(work / "model")
+        params_file, vvp, _, char_cpu = characterise.quiet_model(work)
         mean_model = bitstream.record_mean(model_bits(vvp, params_file, work / "model", settings))
 
         # transistor side

@@ -26,19 +26,26 @@ def compile_model(work, top="tone_tb"):
     return target
 
 
-def run(vvp, params, bits, cycles, amplitude=0.0, tone=0, dc=0.0, code=0, skip=0, trace=None, x2_start=None):
-    """Bits (+1 and -1) of one model run; bits is the file that tone_tb writes. x2_start (FS)
-    replaces the zero state that the reset leaves in int2."""
-    command = ["vvp", "-n", str(vvp), f"+params={params}", f"+cycles={cycles}", f"+bits={bits}",
-               f"+amplitude={amplitude!r}", f"+tone={tone}", f"+dc={dc!r}", f"+code={code}", f"+skip={skip}"]
-    if x2_start is not None:
-        command.append(f"+x2_start={float(x2_start)!r}")
-    if trace:
-        command.append(f"+trace={trace}")
+def run_vvp(command):
+    """Run a compiled testbench; a non-zero exit or a FATAL or ERROR line is a ModelError."""
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         raise ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-500:]}")
-    values = np.loadtxt(bits, dtype=str)
+
+
+def run(vvp, params, bits, cycles, amplitude=0.0, tone=0, dc=0.0, code=0, skip=0, trace=None, x1_start=None,
+        x2_start=None):
+    """Bits (+1 and -1) of one model run; bits is the file that tone_tb writes. x1_start and
+    x2_start (FS) replace the zero states that the reset leaves in int1 and int2."""
+    command = ["vvp", "-n", str(vvp), f"+params={params}", f"+cycles={cycles}", f"+bits={bits}",
+               f"+amplitude={amplitude!r}", f"+tone={tone}", f"+dc={dc!r}", f"+code={code}", f"+skip={skip}"]
+    for name, start in (("x1_start", x1_start), ("x2_start", x2_start)):
+        if start is not None:
+            command.append(f"+{name}={float(start)!r}")
+    if trace:
+        command.append(f"+trace={trace}")
+    run_vvp(command)
+    values = np.loadtxt(bits, dtype=str, ndmin=1)
     if values.size != cycles or not np.all(np.isin(values, ("0", "1"))):
         raise ModelError(f"{bits}: expected {cycles} bits of 0 and 1")
     return np.where(values == "1", 1.0, -1.0)

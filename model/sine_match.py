@@ -46,16 +46,6 @@ def inputs(settings):
     return amplitude * np.sin(2 * np.pi * settings["tone_bin"] * (cycle - settings["first"] + 1) / settings["counted"])
 
 
-def quiet_model(work):
-    """Characterises the corner that signoff gives and writes the model's parameters with every
-    noise source at zero: (parameter file, compiled tone_tb, characterised figures, CPU time)."""
-    params, characterised, cpu = characterise.characterise(work / "characterise", with_trim=False)
-    quiet = dict(params, **{name: 0.0 for name in simulate.NOISE_SOURCES})
-    params_file = work / "model.params"
-    characterise.write_params(params_file, quiet)
-    return params_file, simulate.compile_model(work / "model"), characterised, cpu
-
-
 def print_figures(started, cpu, *tables):
     """Every figure as NAME = VALUE, then the CPU time of the characterisation and the wall time."""
     for table in tables:
@@ -74,7 +64,7 @@ def main(argv=None):
     figures = {}
     try:
         folders = record_folders((ROOT / options.records).resolve(), os.environ["SIGNOFF_CORNER"])
-        params_file, vvp, characterised, cpu = quiet_model(work)
+        params_file, vvp, characterised, cpu = characterise.quiet_model(work)
         for folder in folders:
             settings, table = sine.read_cycles(folder)
             name = label(settings["amplitude_dbfs"])

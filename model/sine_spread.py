@@ -29,8 +29,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import sine  # noqa: E402
-from model import simulate  # noqa: E402
-from model.sine_match import FAILURES, label, print_figures, quiet_model  # noqa: E402
+from model import characterise, simulate  # noqa: E402
+from model.sine_match import FAILURES, label, print_figures  # noqa: E402
 
 TONE_BIN = 5
 COUNTED = 4096
@@ -80,7 +80,7 @@ def main(argv=None):
     printed = {}
     try:
         levels = [float(word) for word in options.amplitudes.split(",")]
-        params_file, vvp, characterised, cpu = quiet_model(work)
+        params_file, vvp, characterised, cpu = characterise.quiet_model(work)
         for level in levels:
             runs, spectra = realisations(vvp, params_file, work / "model", level, options.count)
             figures, mean_db, coherent_db = summary(runs, spectra)
