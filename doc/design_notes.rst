@@ -3263,8 +3263,16 @@ themselves and four runs at once do not account for it. The kernel counted
 43 s of steal over the whole boot, so whatever slowed the machine is not
 shown as steal; the likely cause is the host's load on the cores under the
 machine. User time is the figure that ``.ci/run`` sums, and it grew with the
-slowing. ``ci_cpu`` stays in ``signoff/pending`` with this run's figure as
-the slowest. The held figure moves by a factor of 2.5 on the same tree with
+slowing. The clean-clone CI run of commit dc59ceb (``loop_dc``'s model run
+and the quiet model's set-up moved onto the shared helpers of
+``model/simulate.py`` and ``model/characterise.py``; before it, the old and new
+code gave the same 256 model bits and follow figures on the three ``loop_dc``
+runs' parameters and tables of the run of a2172e3) wrote both
+``spec/values.csv`` byte for byte those of a2172e3, 4 of 4 faults, the same
+53 and 3 ``cells.spice`` files, in 3,850 s and **229.3 CPU minutes** (1 h 4
+min for the whole ``.ci/run``), with ``loop_cpu_s`` of 877.1, 1,033 and
+952.8 s, so the host was as slow. ``ci_cpu`` stays in ``signoff/pending``
+with the run of a2172e3 as the slowest. The held figure moves by a factor of 2.5 on the same tree with
 the host alone, so a count of instructions (``valgrind --tool=callgrind`` on
 a deck) would hold CI's cost where seconds cannot. That change is not made.
 

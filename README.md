@@ -80,8 +80,9 @@ CPU minutes on an idle host, and that of 01a5df0 (the sine reading's
 spectrum shared) the same figures in 1,758 s and 101.7 CPU minutes. The
 clean-clone CI run of the recommitted tree, commit a2172e3, gave the same figures
 in 4,192 s and 248.1 CPU minutes, on a host that ran the same decks up to 3.4
-times slower during it. That is the slowest run, over the 150 CPU minutes that CI
-is held to and the 120 aimed at (`ci_cpu` in signoff/pending; the design notes give where the
+times slower during it, and that of dc59ceb the same figures again in 3,850 s and
+229.3 CPU minutes on the same slow host. The run of a2172e3 is the slowest, over the
+150 CPU minutes that CI is held to and the 120 aimed at (`ci_cpu` in signoff/pending; the design notes give where the
 time goes). The commits named here before a2172e3 were made in a session whose work did not land and was
 committed again; none is in this repository's history (the design notes, section Commits
 named in these notes).
